@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/jewsa.toml
 CORNER ?= tt
 
-.PHONY: build macro test signoff clean
+.PHONY: build macro test signoff clean macro-mc
 
 build: build/jw_seq.vvp
 
@@ -27,3 +27,10 @@ BLOCKS := th_block th_ped sf_block cmp_block bias_block clkgen_block clkgen_pd c
 .PHONY: blocks
 blocks:
 	for bench in $(BLOCKS); do $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) --out build/blocks/$$bench || exit 1; done
+
+MC_COMMAND := $(SIGNOFF) sim benches/mc/macro_mc.toml macro wake --samples 8 --out build/mc
+
+# a sample that misses is recorded too, so the sign-off's verdict does not stop the record
+macro-mc: build
+	-$(MC_COMMAND)
+	python3 benches/mc/record.py build/mc --command "$(MC_COMMAND)" > runs/macro_mismatch.rst

@@ -32,13 +32,13 @@ def hd3(held, cycles):
     return 20 * np.log10(spectrum[bins[2]] / spectrum[bins[0]])
 
 
-def held_record(waves, channel, vdd, start, samples):
-    """The first samples held samples of a channel after start: op - on late in the hold slot."""
+def held_record(waves, channel, vdd, start, samples, skip=0):
+    """Held samples of a channel after start, less the first skip: op - on late in the hold slot."""
     time = waves["time"]
     clock_edges = rawfile.crossings(time, rawfile.signal(waves, "clk2g"), vdd / 2)
     slot = float(np.median(np.diff(clock_edges)))
     instants = rawfile.crossings(time, rawfile.signal(waves, f"trk{channel}"), vdd / 2, rising=False)
-    instants = instants[instants > start]
+    instants = instants[instants > start][skip:]
     if len(instants) < samples or instants[samples - 1] + HOLD_SHARE * slot > time[-1]:
         raise CheckError(f"{len(instants)} sampling edges after {start * 1e9:.1f} ns, where {samples} are needed")
     picks = instants[:samples] + HOLD_SHARE * slot
@@ -53,6 +53,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, required=True, help="tone cycles in the record")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--after", default="ready", help="signal whose last rise starts the record")
+    parser.add_argument("--skip", type=int, default=0, help="sampling edges after that rise left out")
     parser.add_argument("--vdd", type=float, default=None)
     arguments = parser.parse_args(argv)
 
@@ -61,7 +62,7 @@ def main(argv=None):
     try:
         waves = rawfile.read(path)
         start = rawfile.last_rise(waves, arguments.after, vdd / 2)
-        held = held_record(waves, arguments.channel, vdd, start, arguments.samples)
+        held = held_record(waves, arguments.channel, vdd, start, arguments.samples, arguments.skip)
         value = hd3(held, arguments.cycles)
     except (rawfile.RawError, CheckError) as error:
         print(f"hd3_check: {error}", file=sys.stderr)

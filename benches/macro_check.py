@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Judge the macro's decisions against its input tone.
 
-Words are captured on dclk. One common gain and delay are fitted to the held samples of all four
-channels, and every decision whose input at its fitted instant is at least the judging level must
-match that input's sign. No value is printed where the check can't be trusted.
+Words are captured on dclk. Every channel is judged on the nominal grid: its sampling instants are the
+clk2g rising edges that end its track slots, plus one delay common to all four channels. That delay and
+one gain are fitted to the held samples of all four channels, and every decision whose input at its
+instant is at least the judging level must match that input's sign. Each channel's own delay is fitted
+too and printed as its skew against the common one. No value is printed where the check can't be
+trusted.
 """
 
 import argparse
@@ -16,9 +19,13 @@ import numpy as np
 import rawfile
 
 CHANNELS = 4
-HOLD_OFFSET = 0.5      # held sample taken this share of a slot after the sampling instant
+HOLD_OFFSET = 0.5      # held sample read this share of a slot after the fall of trk
 CAPTURE_WINDOW = 50e-12  # dout must be stable this long either side of dclk's rising edge
-DELAY_LIMIT = 100e-12    # fitted instant must lie this close to the nominal one
+DELAY_LIMIT = 100e-12    # fitted instant must lie this close to the fall of the trk lines
+
+# The trk lines fall about 330 ps after clk2g at tt, more than half a period of the tone, so the
+# fitted phase alone can't tell a delay from an inverted input. The delay is taken on the branch
+# nearest the trk lines' own lag, and an inverted input, half a period (294 ps) away, is refused.
 
 
 class CheckError(Exception):
@@ -51,13 +58,39 @@ class Result:
     misses: int = 0
     decisions: int = 0
     first_capture: float = math.nan
+    skews: list = field(default_factory=list)
+
+
+def sampling_edges(waves, vdd):
+    """Per channel, the falls of its trk line and the clk2g rising edge before each: the nominal instants."""
+    time = waves["time"]
+    level = vdd / 2
+    clock_edges = rawfile.crossings(time, rawfile.signal(waves, "clk2g"), level)
+    if len(clock_edges) < 2:
+        raise CheckError("clk2g has fewer than two rising edges")
+    slot = float(np.median(np.diff(clock_edges)))
+    found = []
+    for channel in range(CHANNELS):
+        falls = rawfile.crossings(time, rawfile.signal(waves, f"trk{channel}"), level, rising=False)
+        falls = falls[falls > clock_edges[0]]
+        edges = clock_edges[np.searchsorted(clock_edges, falls) - 1]
+        if np.any(falls - edges > slot):
+            raise CheckError(f"trk{channel} falls {(falls - edges).max() * 1e12:.0f} ps after its clk2g edge")
+        found.append((falls, edges))
+    return found
+
+
+def trk_lag(waves, vdd):
+    """Median time from a clk2g rising edge to the fall of the trk line that it ends, over all channels."""
+    lags = np.concatenate([falls - edges for falls, edges in sampling_edges(waves, vdd)])
+    if len(lags) == 0:
+        raise CheckError("no trk line falls after a clk2g edge")
+    return float(np.median(lags))
 
 
 def sampling_instants(waves, vdd):
-    """Falling edges of each channel's trk line: the nominal sampling instants."""
-    time = waves["time"]
-    return [rawfile.crossings(time, rawfile.signal(waves, f"trk{channel}"), vdd / 2, rising=False)
-            for channel in range(CHANNELS)]
+    """Each channel's nominal sampling instants."""
+    return [edges for _, edges in sampling_edges(waves, vdd)]
 
 
 def capture_words(waves, vdd, start, stop=None):
@@ -101,16 +134,17 @@ def capture_words(waves, vdd, start, stop=None):
 
 
 def held_samples(waves, vdd):
-    """(instant, channel, held hp - hn) of every sample whose hold lies inside the run."""
+    """(nominal instant, channel, held hp - hn) of every sample whose hold lies inside the run."""
     time = waves["time"]
     clock_edges = rawfile.crossings(time, rawfile.signal(waves, "clk2g"), vdd / 2)
     slot = float(np.median(np.diff(clock_edges)))
     samples = []
-    for channel, instants in enumerate(sampling_instants(waves, vdd)):
+    for channel, (falls, edges) in enumerate(sampling_edges(waves, vdd)):
         held = rawfile.signal(waves, f"hp{channel}") - rawfile.signal(waves, f"hn{channel}")
-        instants = instants[instants + HOLD_OFFSET * slot < time[-1]]
-        values = rawfile.at(time, held, instants + HOLD_OFFSET * slot)
-        samples += [(instant, channel, value) for instant, value in zip(instants, values)]
+        reads = falls + HOLD_OFFSET * slot
+        keep = reads < time[-1]
+        values = rawfile.at(time, held, reads[keep])
+        samples += [(edge, channel, value) for edge, value in zip(edges[keep], values)]
     return samples
 
 
@@ -122,13 +156,31 @@ def fit(samples, tone):
     channels = np.array([sample[1] for sample in samples])
     held = np.array([sample[2] for sample in samples])
     angle = 2 * math.pi * tone.frequency * instants + tone.phase
-    columns = [np.sin(angle), np.cos(angle)] + [(channels == channel).astype(float) for channel in range(CHANNELS)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), held, rcond=None)
+    offsets = [(channels == channel).astype(float) for channel in range(CHANNELS) if np.any(channels == channel)]
+    solution, *_ = np.linalg.lstsq(np.column_stack([np.sin(angle), np.cos(angle)] + offsets), held, rcond=None)
     in_phase, quadrature = solution[:2]
     gain = math.hypot(in_phase, quadrature) / tone.amplitude
     # the phase is taken within half a period, so an inverted signal shows as a delay of half a period
     delay = math.atan2(quadrature, in_phase) / (2 * math.pi * tone.frequency)
     return gain, delay
+
+
+def skews(samples, tone, delay):
+    """Each channel's own fitted delay less the common one, in channel order."""
+    found = []
+    for channel in range(CHANNELS):
+        own = [sample for sample in samples if sample[1] == channel]
+        _, channel_delay = fit(own, tone)
+        period = 1 / tone.frequency
+        found.append((channel_delay - delay + period / 2) % period - period / 2)
+    return found
+
+
+def worst_skew(values):
+    """The skew farthest from zero, with its sign; on a tie, the later channel's."""
+    if not values:
+        raise CheckError("no channel skew to rank")
+    return max(reversed(values), key=abs)
 
 
 def judge(words, tone, gain, delay, level):
@@ -146,6 +198,18 @@ def judge(words, tone, gain, delay, level):
     return judged, misses, decisions
 
 
+def check_fit(gain, delay, lag, tone):
+    """The fitted delay on the branch nearest the trk lines' lag; a fit that can't belong to a working
+    sampler is refused."""
+    if not 0.3 < gain < 1.5:
+        raise CheckError(f"held samples have a gain of {gain:.3f} to the input")
+    period = 1 / tone.frequency
+    delay += period * round((lag - delay) / period)
+    if abs(delay - lag) > DELAY_LIMIT:
+        raise CheckError(f"held samples lie {(delay - lag) * 1e12:.0f} ps from the fall of the trk lines")
+    return delay
+
+
 def check(waves, tone, vdd, level, start=None):
     """Capture, fit and judge the words after ready (or after start)."""
     if start is None:
@@ -153,11 +217,9 @@ def check(waves, tone, vdd, level, start=None):
     result = Result()
     result.words = capture_words(waves, vdd, start)
     samples = [sample for sample in held_samples(waves, vdd) if sample[0] > start - 20e-9]
-    result.gain, result.delay = fit(samples, tone)
-    if not 0.3 < result.gain < 1.5:
-        raise CheckError(f"held samples have a gain of {result.gain:.3f} to the input")
-    if abs(result.delay) > DELAY_LIMIT:
-        raise CheckError(f"held samples lie {result.delay * 1e12:.0f} ps from the sampling edges")
+    result.gain, delay = fit(samples, tone)
+    result.delay = check_fit(result.gain, delay, trk_lag(waves, vdd), tone)
+    result.skews = skews(samples, tone, result.delay)
     result.judged, result.misses, result.decisions = judge(result.words, tone, result.gain, result.delay, level)
     if result.words:
         result.first_capture = result.words[0].capture
@@ -187,6 +249,9 @@ def main(argv=None):
     print(f"decisions = {result.decisions}")
     print(f"fit_gain = {result.gain:.4f}")
     print(f"fit_delay_ps = {result.delay * 1e12:.2f}")
+    for channel, skew in enumerate(result.skews):
+        print(f"skew{channel}_ps = {skew * 1e12:.3f}")
+    print(f"skew_ps = {abs(worst_skew(result.skews)) * 1e12:.3f}")
     if result.decisions < arguments.min_decisions:
         print(f"macro_check: {result.decisions} decisions after ready, fewer than {arguments.min_decisions}", file=sys.stderr)
         return 1

@@ -22,8 +22,10 @@ import rawfile
 SETTLE_BEFORE = 20e-12   # latch inputs read this long before lclk rises
 AZ_AFTER = 60e-12        # and this long after az falls, against the same time before it
 HOLD_AFTER = 200e-12     # held sample read this long after trk falls
+DECISION_AFTER = 1.2e-9  # dout read this long after lclk rises, when the decision has settled
 GAIN_CYCLES = 6          # early search cycles, with large steps, that give A_V
-TRIP_CYCLES = 3          # last cycles, which straddle the trip point
+TRIP_CYCLES = 3          # last cycles, nearest the trip point
+BRACKET_SLACK = 50e-6    # decisions may disagree with the input order by this much near the trip point
 
 
 class CheckError(Exception):
@@ -43,8 +45,26 @@ def cycles(waves, vdd, start):
         before = releases[releases < sample]
         if len(after) == 0 or len(before) == 0 or after[0] - sample > 1.5e-9 or sample - before[-1] > 1.5e-9:
             continue
+        if after[0] + DECISION_AFTER > time[-1]:
+            break
         rows.append((sample, after[0], before[-1]))
     return rows
+
+
+def bracket(applied, high, final):
+    """Refuse a search whose decisions never straddled its final input.
+
+    Every input decided high must lie above every input decided low, so the trip point, and with it
+    the final input, lies between the highest low and the lowest high. A decision that never changes
+    (a stuck comparator, or a trip point outside the search range) leaves no bracket.
+    """
+    if high.all() or not high.any():
+        raise CheckError(f"every decision of the search was {int(high[0])}, so it never crossed the trip point")
+    lowest_high = applied[high].min()
+    highest_low = applied[~high].max()
+    if not highest_low - BRACKET_SLACK <= final <= lowest_high + BRACKET_SLACK:
+        raise CheckError(f"the search ends at {final * 1e3:.3f} mV, outside the trip bracket "
+                         f"{highest_low * 1e3:.3f} to {lowest_high * 1e3:.3f} mV")
 
 
 def terms(waves, vdd, start):
@@ -79,8 +99,11 @@ def terms(waves, vdd, start):
     if gain <= 0 or preamp_gain <= 0:
         raise CheckError(f"the latch inputs move against the input (gain {gain:.3f}, preamp {preamp_gain:.3f})")
 
-    last = slice(-TRIP_CYCLES, None)
     final = rawfile.at(time, rawfile.signal(waves, "vd"), [time[-1]])[0]
+    high = read("dout0", decisions + SETTLE_BEFORE + DECISION_AFTER) > vdd / 2
+    bracket(applied, high, final)
+
+    last = slice(-TRIP_CYCLES, None)
     offset = -final
     pedestal = float(np.mean(held[last] - applied[last]))
     injection = float(np.mean(step[last]))

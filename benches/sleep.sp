@@ -62,27 +62,7 @@ clr ready 0 20f
 .control
 save ready vdda#branch vddc#branch
 tran 20p 2112n 0 1n
-meas tran ia_run avg i(vdda) from=55n to=70n
-meas tran ic_run avg i(vddc) from=55n to=70n
-meas tran ia_high avg i(vdda) from=1050n to=1070n
-meas tran ic_high avg i(vddc) from=1050n to=1070n
-meas tran ia_low avg i(vdda) from=2090n to=2110n
-meas tran ic_low avg i(vddc) from=2090n to=2110n
-meas tran ready_high max v(ready) from=45n to=1070n
-meas tran ready_low max v(ready) from=1115n to=2110n
-meas tran ready_woke max v(ready) from=1106n to=1110n
-let idd_run_ua = -(ia_run + ic_run) * 1e6
-let idd_high_ua = -(ia_high + ic_high) * 1e6
-let idd_low_ua = -(ia_low + ic_low) * 1e6
-let idd_ua = idd_high_ua
-if idd_low_ua gt idd_high_ua
-  let idd_ua = idd_low_ua
-end
-let ready_sleep_v = ready_high
-if ready_low gt ready_high
-  let ready_sleep_v = ready_low
-end
-print idd_run_ua idd_high_ua idd_low_ua idd_ua ready_sleep_v ready_woke
+write sleep.raw ready vdda#branch vddc#branch
 .endc
 
 .end

@@ -1,4 +1,5 @@
 Track-and-hold tracking bandwidth, four channels on one source
+.include ../cells/jw_channel.sp
 
 .param cm=0.2
 .param amp=2.5m
@@ -40,6 +41,16 @@ vn13 n12 0 sin({cm} {-amp} {28*f0} 0 0 {180*169/13})
 rsp srcp inp 25
 rsn srcn inn 25
 
+* INPUT WIRES
+* the macro's input pair to the four switches, as in the top level
+cwinp inp 0 12f
+cwinn inn 0 12f
+
+* BIAS
+vbias bias_en 0 {vdd}
+iref 0 ibias 50u
+xbias ibias bias_en vbn vbp vrl vdda 0 jw_bias
+
 * CLOCK DRIVERS
 .subckt buf2 in out vdd
 xn1 mid in 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
@@ -49,92 +60,30 @@ xp2 out mid vdd vdd sg13_lv_pmos w=112u l=0.13u ng=16
 .ends buf2
 
 * CHANNEL 0 TRACKS FROM 1 NS ON
-* The bootstrap capacitor is charged in the hold state of the operating point.
+* The bootstrap capacitor is charged in the hold state of the operating point. Its comparator
+* auto-zeroes, so the preamplifier loads the followers as in use.
 vtrk itrk 0 pulse(0 {vdd} 1n 30p 30p 1 2)
 vtrkb itrkb 0 pulse({vdd} 0 1n 30p 30p 1 2)
 xbt itrk trk0 vddc buf2
 xbtb itrkb trkb0 vddc buf2
-xth0 inp inn trk0 trkb0 0 hp0 hn0 vdda 0 jw_th
-xsf0 hp0 hn0 op0 on0 vbp vdda 0 jw_sf
+xch0 inp inn trk0 trkb0 0 vddc 0 0 vbn vbp vrl dout0 vdda 0 jw_channel
 
 * CHANNELS 1 TO 3 HOLD
-xth1 inp inn 0 vddc 0 hp1 hn1 vdda 0 jw_th
-xsf1 hp1 hn1 op1 on1 vbp vdda 0 jw_sf
-xth2 inp inn 0 vddc 0 hp2 hn2 vdda 0 jw_th
-xsf2 hp2 hn2 op2 on2 vbp vdda 0 jw_sf
-xth3 inp inn 0 vddc 0 hp3 hn3 vdda 0 jw_th
-xsf3 hp3 hn3 op3 on3 vbp vdda 0 jw_sf
+xch1 inp inn 0 vddc 0 vddc 0 0 vbn vbp vrl dout1 vdda 0 jw_channel
+xch2 inp inn 0 vddc 0 vddc 0 0 vbn vbp vrl dout2 vdda 0 jw_channel
+xch3 inp inn 0 vddc 0 vddc 0 0 vbn vbp vrl dout3 vdda 0 jw_channel
 
-* FOLLOWER BIAS
-xbd vbp vbp vdda vdda sg13_lv_pmos w=160u l=0.3u ng=32
-ibp vbp 0 200u
+* LOADS
+cl0 dout0 0 20f
+cl1 dout1 0 20f
+cl2 dout2 0 20f
+cl3 dout3 0 20f
 
 .control
-set noaskquit
+save srcp srcn xch0.hp xch0.hn
 tran 0.5p 6n 4n 1p
-linearize
-let npt = length(time) - 1
-let vgs_start = v(xth0.gatep)[0] - v(inp)[0]
-let vgs_end = v(xth0.gatep)[npt] - v(inp)[npt]
-let tw = time[0,npt - 1]
-let vs = v(srcp)[0,npt - 1] - v(srcn)[0,npt - 1]
-let vh = v(hp0)[0,npt - 1] - v(hn0)[0,npt - 1]
-
-* TRANSFER AT EACH TONE
-let harm = vector(13)
-let harm[0] = 1
-let harm[1] = 2
-let harm[2] = 4
-let harm[3] = 6
-let harm[4] = 8
-let harm[5] = 10
-let harm[6] = 12
-let harm[7] = 14
-let harm[8] = 16
-let harm[9] = 18
-let harm[10] = 20
-let harm[11] = 24
-let harm[12] = 28
-let gain = vector(13)
-let k = 0
-while k < 13
-  let w = 2*pi*0.5e9*harm[k]
-  let cs = mean(vs*cos(w*tw))
-  let ss = mean(vs*sin(w*tw))
-  let ch = mean(vh*cos(w*tw))
-  let sh = mean(vh*sin(w*tw))
-  let gain[k] = sqrt((ch*ch + sh*sh)/(cs*cs + ss*ss))
-  let k = k + 1
-end
-print harm gain
-
-* -3 DB CROSSING
-* Linear in dB against log frequency between the two tones around the crossing.
-let lim = 1/sqrt(2)
-let bw_ghz = 0
-let k = 1
-while k < 13
-  if bw_ghz = 0
-    if gain[k] < lim
-      let g1 = 20*log10(gain[k - 1])
-      let g2 = 20*log10(gain[k])
-      let l1 = log10(0.5*harm[k - 1])
-      let l2 = log10(0.5*harm[k])
-      let bw_ghz = 10^(l1 + (l2 - l1)*(-3.0103 - g1)/(g2 - g1))
-    end
-  end
-  let k = k + 1
-end
-let h_lf_db = 20*log10(gain[0])
-let h_2g_db = 20*log10(gain[2])
-let vgs_droop_mv = 1000*(vgs_start - vgs_end)
-* no crossing below 14 GHz prints no figure, since the grid can't place it
-if bw_ghz > 0
-  echo "bw_ghz = $&bw_ghz"
-end
-echo "h_lf_db = $&h_lf_db"
-echo "h_2g_db = $&h_2g_db"
-echo "vgs_track = $&vgs_end"
-echo "vgs_droop_mv = $&vgs_droop_mv"
+let hp = v(xch0.hp)
+let hn = v(xch0.hn)
+write th_ac.raw srcp srcn hp hn
 .endc
 .end

@@ -1,57 +1,76 @@
-* Jewsa held-sample HD3: 200 mV coherent tone near 1.7 GHz, channel 0 at 500 MS/s, 32 samples
+* Held-sample HD3: 200 mV coherent tone near 1.7 GHz, channel 0 at 500 MS/s, 16 samples
 .include ../cells/jw_clkgen.sp
 .include ../cells/jw_channel.sp
-.include ../cells/jewsa.sp
-.include cosim/jw_seq.sp
 .option klu
 
-.param fin = 1703125000
+.param fin = 1718750000
 .param ain = 0.2
 .param cm = 0.2
 .param tslot = 500p
-.param ten = 2n
+.param trun = 1n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 
 * INPUT
-* 50 ohm differential source
+* 50 ohm differential source, 55 periods in 16 samples
 vsp sp 0 sin({cm} {ain/2} {fin})
 vsn sn 0 sin({cm} {-ain/2} {fin})
 rsp sp inp 25
 rsn sn inn 25
+cwinp inp 0 12f
+cwinn inn 0 12f
 
-* CLOCKS
-* 50 ohm sources with 30 ps edges; clk500 starts at an odd phase to clk2g
+* CLOCK
 vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
 rc2g c2g clk2g 50
-vc500 c500 0 pulse(0 {vdd} 0.37n 30p 30p 0.97n 2n)
-rc500 c500 clk500 50
 
 * CONTROL
-vrst rst_n 0 pwl(0 0 1n 0 1.03n {vdd})
-ven enr 0 pwl(0 0 {ten} 0 {ten+30p} {vdd})
-ren enr en 50
-iref 0 ibias pwl(0 0 {ten} 0 {ten+100p} 50u)
+* biased from the start; the ring is released through kit inverters
+vctl ctl 0 pwl(0 0 {trun} 0 {trun+30p} {vdd})
+xc1p ctlb ctl vddc vddc sg13_lv_pmos w=1u l=0.13u
+xc1n ctlb ctl 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xc2p rc_run ctlb vddc vddc sg13_lv_pmos w=2u l=0.13u
+xc2n rc_run ctlb 0 0 sg13_lv_nmos w=1u l=0.13u
+iref 0 ibias 50u
+xbias ibias vddc vbn vbp vrl vdda 0 jw_bias
 
-xdut inp inn clk2g clk500 rst_n en ibias dout0 dout1 dout2 dout3 dclk ready vdda vddc 0 jewsa
+* CLOCK GENERATOR
+xclk clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
++ azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
+
+* CHANNEL 0 WITH ITS COMPARATOR
+xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
+
+* CHANNELS 1 TO 3, TRACK-AND-HOLDS AND FOLLOWERS
+* They load the input and the clock generator as in the macro. Their comparators' pin loads
+* stand in for the comparators, which bear on nothing that channel 0 holds.
+xth1 inp inn trk1 trkb1 eq1 hp1 hn1 vdda 0 jw_th
+xsf1 hp1 hn1 op1 on1 vbp vdda 0 jw_sf
+xth2 inp inn trk2 trkb2 eq2 hp2 hn2 vdda 0 jw_th
+xsf2 hp2 hn2 op2 on2 vbp vdda 0 jw_sf
+xth3 inp inn trk3 trkb3 eq3 hp3 hn3 vdda 0 jw_th
+xsf3 hp3 hn3 op3 on3 vbp vdda 0 jw_sf
+caz1 az1 0 3f
+caz2 az2 0 3f
+caz3 az3 0 3f
+cazb1 azb1 0 5f
+cazb2 azb2 0 5f
+cazb3 azb3 0 5f
+clclk1 lclk1 0 31f
+clclk2 lclk2 0 31f
+clclk3 lclk3 0 31f
 
 * LOADS
 cl0 dout0 0 20f
-cl1 dout1 0 20f
-cl2 dout2 0 20f
-cl3 dout3 0 20f
 cld dclk 0 20f
-clr ready 0 20f
 
 .control
-save clk2g xdut.rc_run xdut.trk0 xdut.xch0.op xdut.xch0.on
-tran 10p 96n
-let rc_run = v(xdut.rc_run)
-let trk0 = v(xdut.trk0)
-let op0 = v(xdut.xch0.op)
-let on0 = v(xdut.xch0.on)
+save clk2g rc_run trk0 xch0.op xch0.on
+tran 10p 46n
+let op0 = v(xch0.op)
+let on0 = v(xch0.on)
 write th_hd3.raw clk2g rc_run trk0 op0 on0
 .endc
 

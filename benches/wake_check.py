@@ -42,8 +42,7 @@ def check(waves, tone, vdd, level):
     samples = [sample for sample in macro_check.held_samples(waves, vdd)
                if any(ready - 4e-9 < sample[0] < end for _, ready, end in found)]
     gain, delay = macro_check.fit(samples, tone)
-    if not 0.3 < gain < 1.5 or abs(delay) > macro_check.DELAY_LIMIT:
-        raise macro_check.CheckError(f"held samples fit a gain of {gain:.3f} at {delay * 1e12:.0f} ps")
+    delay = macro_check.check_fit(gain, delay, macro_check.trk_lag(waves, vdd), tone)
     times = []
     for (rise, ready, _), captured in zip(found, words):
         judged, misses, _ = macro_check.judge(captured, tone, gain, delay, level)

@@ -48,7 +48,8 @@ class Macro:
     """An ideal four-channel macro: clk2g, ring, trk, held nodes, decisions and dclk."""
 
     def __init__(self, frequency, amplitude, slots=1100, gain=0.95, delay=20e-12, trk_delay=35e-12,
-                 decide=150e-12, dclk_delay=40e-12, ready_slot=40, invert=False, dclk_slot=2, step=2e-12):
+                 decide=150e-12, dclk_delay=40e-12, ready_slot=40, invert=False, dclk_slot=2, step=2e-12,
+                 skews=None):
         self.frequency, self.amplitude, self.gain, self.delay = frequency, amplitude, gain, delay
         self.time = np.arange(0, slots * SLOT, step)
         edges = 100e-12 + SLOT * np.arange(slots)
@@ -61,12 +62,14 @@ class Macro:
         decisions = {channel: ([], []) for channel in range(4)}
         self.samples = {channel: [] for channel in range(4)}
         trk = {channel: ([], []) for channel in range(4)}
+        skews = skews or {}
         for slot in range(1, slots - 1):
             channel = slot % 4
+            late = trk_delay + skews.get(channel, 0.0)
             # tracking in the second half of slot, sampled at the edge that ends it
-            trk[channel][0].append(edges[slot] + SLOT / 2 + trk_delay)
-            trk[channel][1].append(edges[slot + 1] + trk_delay)
-            instant = edges[slot + 1] + trk_delay
+            trk[channel][0].append(edges[slot] + SLOT / 2 + late)
+            trk[channel][1].append(edges[slot + 1] + late)
+            instant = edges[slot + 1] + late
             value = self.sign * self.input(instant + delay)
             self.samples[channel].append((instant, value))
             after = self.time >= instant

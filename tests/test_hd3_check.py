@@ -15,7 +15,7 @@ def tone(cubic, samples=SAMPLES, cycles=CYCLES):
     return x + cubic * x ** 3
 
 
-@pytest.mark.parametrize("cycles, samples", [(217, 64), (109, 32)])
+@pytest.mark.parametrize("cycles, samples", [(217, 64), (109, 32), (55, 16)])
 def test_known_hd3(cycles, samples):
     # x + c x^3 at peak a: HD3 = (c a^3 / 4) / (a + 3 c a^3 / 4)
     cubic = -2.0
@@ -76,3 +76,13 @@ def test_missing_and_garbled_raw_fail(tmp_path, capsys):
     path.write_bytes(path.read_bytes()[:-100])
     assert hd3_check.main(["--raw", str(path), "--cycles", "217", "--samples", "64", "--vdd", "1.2"]) == 1
     assert "hd3_dbc" not in capsys.readouterr().out
+
+
+def test_skipped_edges_start_the_record_later(tmp_path, capsys):
+    # skipping one edge starts the record a sample later, which shifts the tone's phase only
+    path = record(tmp_path, -2.0)
+    waves = hd3_check.rawfile.read(path)
+    whole = hd3_check.held_record(waves, 0, 1.2, 1e-9, SAMPLES)
+    later = hd3_check.held_record(waves, 0, 1.2, 1e-9, SAMPLES, skip=1)
+    assert np.allclose(later[:-1], whole[1:])
+    assert hd3_check.hd3(later, CYCLES) == pytest.approx(hd3_check.hd3(whole, CYCLES), abs=0.01)

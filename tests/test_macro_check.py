@@ -29,10 +29,12 @@ def test_clean_macro_has_no_miss_and_the_expected_count():
 
 
 def test_fit_recovers_gain_and_delay():
-    macro = Macro(FREQUENCY, AMPLITUDE, gain=0.8, delay=-35e-12)
+    # the delay is taken from the clk2g edge: 35 ps to the fall of trk and 40 ps more
+    macro = Macro(FREQUENCY, AMPLITUDE, gain=0.8, delay=40e-12)
     result = run(macro)
     assert result.gain == pytest.approx(0.8, rel=1e-3)
-    assert result.delay == pytest.approx(-35e-12, abs=0.5e-12)
+    assert result.delay == pytest.approx(75e-12, abs=0.5e-12)
+    assert max(abs(skew) for skew in result.skews) < 0.5e-12
 
 
 def test_amplitude_twice_too_large_changes_the_judged_count():
@@ -55,7 +57,7 @@ def test_one_flipped_decision_is_one_miss():
 def test_inverted_input_is_refused():
     # every decision follows the inverted held sample, which a free delay would otherwise absorb
     macro = Macro(FREQUENCY, AMPLITUDE, invert=True)
-    with pytest.raises(macro_check.CheckError, match="ps from the sampling edges"):
+    with pytest.raises(macro_check.CheckError, match="ps from the fall of the trk lines"):
         run(macro)
 
 
@@ -67,12 +69,41 @@ def test_dclk_in_the_wrong_slot_misses(slot):
     assert result.misses > result.judged / 8
 
 
-def test_sampling_latency_near_a_slot_is_followed():
-    # trk falls 450 ps after its clock edge, as at the slow corner; dclk 520 ps after its own
-    macro = Macro(FREQUENCY, AMPLITUDE, trk_delay=450e-12, dclk_delay=520e-12, decide=600e-12)
+@pytest.mark.parametrize("trk_delay", [150e-12, 330e-12, 450e-12])
+def test_a_latency_past_half_a_tone_period_is_one_common_delay(trk_delay):
+    # trk falls up to 450 ps after its clock edge, as at the slow corner, which is more than half a
+    # period of the tone; dclk and the decisions follow it
+    macro = Macro(FREQUENCY, AMPLITUDE, trk_delay=trk_delay, dclk_delay=trk_delay + 70e-12,
+                  decide=trk_delay + 150e-12)
     result = run(macro)
     assert result.misses == 0
-    assert result.delay == pytest.approx(20e-12, abs=0.5e-12)
+    assert result.delay == pytest.approx(trk_delay + 20e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("trk_delay", [150e-12, 330e-12, 450e-12])
+def test_an_inverted_input_is_refused_at_any_latency(trk_delay):
+    macro = Macro(FREQUENCY, AMPLITUDE, trk_delay=trk_delay, dclk_delay=trk_delay + 70e-12,
+                  decide=trk_delay + 150e-12, invert=True)
+    with pytest.raises(macro_check.CheckError, match="ps from the fall of the trk lines"):
+        run(macro)
+
+
+def test_a_channel_60_ps_late_misses():
+    macro = Macro(FREQUENCY, AMPLITUDE, skews={1: 60e-12})
+    result = run(macro)
+    assert result.misses > 0
+    assert result.delay == pytest.approx(55e-12 + 15e-12, abs=1e-12)
+    assert result.skews[1] == pytest.approx(45e-12, abs=1e-12)
+    assert result.skews[0] == pytest.approx(-15e-12, abs=1e-12)
+
+
+def test_skews_in_both_orders_pick_the_same_worst():
+    first = run(Macro(FREQUENCY, AMPLITUDE, skews={1: 3e-12, 2: -5e-12}))
+    second = run(Macro(FREQUENCY, AMPLITUDE, skews={1: -5e-12, 2: 3e-12}))
+    assert abs(macro_check.worst_skew(first.skews)) == pytest.approx(4.5e-12, abs=0.2e-12)
+    assert abs(macro_check.worst_skew(second.skews)) == pytest.approx(4.5e-12, abs=0.2e-12)
+    assert macro_check.worst_skew([3e-12, -4e-12, 0.0, 1e-12]) == -4e-12
+    assert macro_check.worst_skew([-4e-12, 3e-12, 1e-12, 0.0]) == -4e-12
 
 
 def test_dclk_on_a_changing_bit_is_a_miss():
@@ -101,6 +132,7 @@ def test_main_prints_figures_from_a_raw_file(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert code == 0
     assert "misses = 0" in printed
+    assert "skew_ps = 0.0" in printed
     assert f"judged = {macro.expected_judged(LEVEL, ready_time(macro))}" in printed
 
 

@@ -8,7 +8,7 @@ CYCLE = 4 * SLOT
 
 
 def search(gain=3.2, pedestal=0.8e-3, injection=2e-3, latch_offset=-3e-3, error=0.0, preamp_gain=4.0,
-           preamp_offset=5e-3, cycles=18, first=10e-3):
+           preamp_offset=5e-3, cycles=18, first=10e-3, stuck=None):
     """An ideal channel under the bench's halving search, as the raw file would show it."""
     time = np.arange(0, (cycles + 1) * CYCLE, 1e-12)
     starts = 200e-12 + CYCLE * np.arange(cycles)
@@ -17,6 +17,7 @@ def search(gain=3.2, pedestal=0.8e-3, injection=2e-3, latch_offset=-3e-3, error=
     latch = np.zeros_like(time)
     preamp = np.full_like(time, preamp_gain * preamp_offset)
     value, step = 0.0, first
+    ups, downs = [], []
     for start in starts:
         sample, change = start + SLOT, start + 3 * SLOT
         after = time >= sample
@@ -27,7 +28,9 @@ def search(gain=3.2, pedestal=0.8e-3, injection=2e-3, latch_offset=-3e-3, error=
         latch = np.where(time >= change + SLOT / 2, 0.0, latch)
         preamp = np.where(after, preamp_gain * (value + pedestal + preamp_offset), preamp)
         preamp = np.where(time >= change, preamp_gain * preamp_offset, preamp)
-        value -= step if level + latch_offset > 0 else -step
+        decision = level + latch_offset > 0 if stuck is None else stuck
+        (ups if decision else downs).append(start + 2 * SLOT + 150e-12)
+        value -= step if decision else -step
         step /= 2
         vd = np.where(time >= change, value, vd)
     return {"time": time, "v(vd)": vd, "v(inp)": 0.2 + vd / 2, "v(inn)": 0.2 - vd / 2,
@@ -35,7 +38,8 @@ def search(gain=3.2, pedestal=0.8e-3, injection=2e-3, latch_offset=-3e-3, error=
             "v(ap)": 0.8 + preamp / 2, "v(an)": 0.8 - preamp / 2,
             "v(trk0)": square(time, starts + SLOT / 2, starts + SLOT),
             "v(lclk0)": square(time, starts + 2 * SLOT, starts + 3 * SLOT),
-            "v(az0)": square(time, starts - SLOT / 2, starts)}
+            "v(az0)": square(time, starts - SLOT / 2, starts),
+            "v(dout0)": square(time, ups, downs)}
 
 
 def expected(gain=3.2, pedestal=0.8e-3, injection=2e-3, latch_offset=-3e-3, error=0.0):
@@ -71,6 +75,25 @@ def test_pedestal_sign_follows_the_hold_nodes():
     minus = offset_check.terms(search(pedestal=-1e-3), VDD, 0.0)
     assert plus["v_ped"] == pytest.approx(1e-3, abs=1e-6)
     assert minus["v_ped"] == pytest.approx(-1e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("stuck", [True, False])
+def test_a_stuck_decision_gives_no_offset(stuck):
+    with pytest.raises(offset_check.CheckError, match="never crossed the trip point"):
+        offset_check.terms(search(stuck=stuck), VDD, 0.0)
+
+
+def test_a_trip_point_beyond_the_search_range_gives_no_offset():
+    # 30 mV of offset against a search that reaches 20 mV
+    with pytest.raises(offset_check.CheckError, match="never crossed the trip point"):
+        offset_check.terms(search(pedestal=30e-3), VDD, 0.0)
+
+
+def test_a_search_that_ends_outside_its_bracket_is_refused():
+    waves = search()
+    waves["v(vd)"] = waves["v(vd)"] + np.where(waves["time"] > waves["time"][-1] - 100e-12, 1e-3, 0.0)
+    with pytest.raises(offset_check.CheckError, match="outside the trip bracket"):
+        offset_check.terms(waves, VDD, 0.0)
 
 
 def test_inverted_latch_inputs_are_refused():

@@ -1,0 +1,93 @@
+* Comparator storage memory: one channel woken from a long sleep, then inputs that alternate around a small test value
+.include ../cells/jw_clkgen.sp
+.include ../cells/jw_channel.sp
+.include cosim/jw_seq.sp
+.option klu
+
+.param cm = 0.2
+.param tslot = 500p
+.param ten = 2n
+.param swing = 18m
+.param probe = 0.5m
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddc vddc 0 {vdd}
+
+* STIMULUS
+* From ready on, a counter steps once a channel cycle while channel 0 equalises, and the input
+* follows a four-cycle pattern: +swing, probe, -swing, probe. Each probe cycle is preceded by
+* decisions of opposite sign in turn, so the latch inputs at the probe show what the storage keeps
+* of the last decision.
+bgate gate 0 v = min(max(v(eq0) / {vdd}, 0), 1) * min(max(v(ready) / {vdd}, 0), 1)
+cwin windows 0 1p
+rwin windows 0 1T
+bwin 0 windows i = 1p * v(gate) / {tslot}
+bphase phase 0 v = floor(v(windows) + 0.5) - 4 * floor((floor(v(windows) + 0.5)) / 4)
+bvd vd 0 v = {probe} + {swing} * ((v(phase) < 0.5) - (abs(v(phase) - 2) < 0.5))
+
+* INPUT
+* 50 ohm differential source at the common mode
+bsp sp 0 v = {cm} + v(vd) / 2
+bsn sn 0 v = {cm} - v(vd) / 2
+rsp sp inp 25
+rsn sn inn 25
+
+* CLOCKS
+vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
+rc2g c2g clk2g 50
+vc500 c500 0 pulse(0 {vdd} 0.37n 30p 30p 0.97n 2n)
+rc500 c500 clk500 50
+
+* CONTROL
+vrst rst_n 0 pwl(0 0 1n 0 1.03n {vdd})
+ven enr 0 pwl(0 0 {ten} 0 {ten+30p} {vdd})
+ren enr en 50
+iref 0 ibias pwl(0 0 {ten} 0 {ten+100p} 50u)
+
+* SEQUENCER, BIAS, CLOCK GENERATOR AND CHANNEL 0
+xseq clk500 rst_n en dclk bias_en rc_run ready vddc 0 jw_seq
+xbias ibias bias_en vbn vbp vrl vdda 0 jw_bias
+xclk clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
++ azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
+xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
+
+* LONG-SLEEP START
+* After a long sleep the equalised hold pair has drifted to about 0.40 V.
+.ic v(xch0.hp)=0.4 v(xch0.hn)=0.4
+
+* LOADS
+* the pin loads of the three channels left out
+ctrk1 trk1 0 30f
+ctrk2 trk2 0 30f
+ctrk3 trk3 0 30f
+ctrkb1 trkb1 0 30f
+ctrkb2 trkb2 0 30f
+ctrkb3 trkb3 0 30f
+ceq1 eq1 0 10f
+ceq2 eq2 0 10f
+ceq3 eq3 0 10f
+caz1 az1 0 3f
+caz2 az2 0 3f
+caz3 az3 0 3f
+cazb1 azb1 0 5f
+cazb2 azb2 0 5f
+cazb3 azb3 0 5f
+clclk1 lclk1 0 31f
+clclk2 lclk2 0 31f
+clclk3 lclk3 0 31f
+cld dclk 0 20f
+clr ready 0 20f
+cl0 dout0 0 20f
+
+.control
+save ready inp inn trk0 lclk0 az0 dout0 xch0.xcmp.xp xch0.xcmp.xn xch0.xcmp.ap xch0.xcmp.an
+tran 10p 80n
+let xp = v(xch0.xcmp.xp)
+let xn = v(xch0.xcmp.xn)
+let ap = v(xch0.xcmp.ap)
+let an = v(xch0.xcmp.an)
+write cmp_memory.raw ready inp inn trk0 lclk0 az0 dout0 xp xn ap an
+.endc
+
+.end
