@@ -67,15 +67,15 @@ ctrkb3 trkb3 0 30f
 ceq1 eq1 0 10f
 ceq2 eq2 0 10f
 ceq3 eq3 0 10f
-caz1 az1 0 3f
-caz2 az2 0 3f
-caz3 az3 0 3f
-cazb1 azb1 0 5f
-cazb2 azb2 0 5f
-cazb3 azb3 0 5f
-clclk1 lclk1 0 31f
-clclk2 lclk2 0 31f
-clclk3 lclk3 0 31f
+caz1 az1 0 5f
+caz2 az2 0 5f
+caz3 az3 0 5f
+cazb1 azb1 0 2f
+cazb2 azb2 0 2f
+cazb3 azb3 0 2f
+clclk1 lclk1 0 48f
+clclk2 lclk2 0 48f
+clclk3 lclk3 0 48f
 cld dclk 0 20f
 clr ready 0 20f
 cl0 dout0 0 20f

@@ -6,7 +6,7 @@
 .param cm = 0.2
 .param tslot = 500p
 .param trun = 1.1n
-.param tsearch = 4.2n
+.param tsearch = 12.5n
 .param first = 6m
 
 * SUPPLIES
@@ -36,7 +36,8 @@ vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
 rc2g c2g clk2g 50
 
 * CONTROL
-* bias on from the start, so that the halted ring auto-zeroes the comparator before release
+* Bias on from the start. The hold nodes start where the halted macro leaves them, and the
+* release takes them to the input's common mode and auto-zeroes before the ring starts.
 vctl ctl 0 pwl(0 0 {trun} 0 {trun+30p} {vdd})
 xc1p ctlb ctl vddc vddc sg13_lv_pmos w=1u l=0.13u
 xc1n ctlb ctl 0 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -50,12 +51,6 @@ xclk clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az
 + azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
 xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
 
-* START
-* The hold nodes start at their working level, as after a burst. From the power-up level the
-* first auto-zero would store the preamplifier's offset at another common mode, and the
-* storage moves only about 16 % a cycle towards the working one.
-.ic v(xch0.hp)=0.19 v(xch0.hn)=0.19
-
 * LOADS
 * the pin loads of the three channels left out
 ctrk1 trk1 0 30f
@@ -67,21 +62,21 @@ ctrkb3 trkb3 0 30f
 ceq1 eq1 0 10f
 ceq2 eq2 0 10f
 ceq3 eq3 0 10f
-caz1 az1 0 3f
-caz2 az2 0 3f
-caz3 az3 0 3f
-cazb1 azb1 0 5f
-cazb2 azb2 0 5f
-cazb3 azb3 0 5f
-clclk1 lclk1 0 31f
-clclk2 lclk2 0 31f
-clclk3 lclk3 0 31f
+caz1 az1 0 5f
+caz2 az2 0 5f
+caz3 az3 0 5f
+cazb1 azb1 0 2f
+cazb2 azb2 0 2f
+cazb3 azb3 0 2f
+clclk1 lclk1 0 48f
+clclk2 lclk2 0 48f
+clclk3 lclk3 0 48f
 cld dclk 0 20f
 cl0 dout0 0 20f
 
 .control
 save vd inp inn trk0 lclk0 az0 eq0 dout0 xch0.hp xch0.hn xch0.xcmp.xp xch0.xcmp.xn xch0.xcmp.ap xch0.xcmp.an
-tran 10p 27.5n
+tran 10p 33n
 let hp = v(xch0.hp)
 let hn = v(xch0.hn)
 let xp = v(xch0.xcmp.xp)

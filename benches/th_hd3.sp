@@ -52,26 +52,26 @@ xth2 inp inn trk2 trkb2 eq2 hp2 hn2 vdda 0 jw_th
 xsf2 hp2 hn2 op2 on2 vbp vdda 0 jw_sf
 xth3 inp inn trk3 trkb3 eq3 hp3 hn3 vdda 0 jw_th
 xsf3 hp3 hn3 op3 on3 vbp vdda 0 jw_sf
-caz1 az1 0 3f
-caz2 az2 0 3f
-caz3 az3 0 3f
-cazb1 azb1 0 5f
-cazb2 azb2 0 5f
-cazb3 azb3 0 5f
-clclk1 lclk1 0 31f
-clclk2 lclk2 0 31f
-clclk3 lclk3 0 31f
+caz1 az1 0 5f
+caz2 az2 0 5f
+caz3 az3 0 5f
+cazb1 azb1 0 2f
+cazb2 azb2 0 2f
+cazb3 azb3 0 2f
+clclk1 lclk1 0 48f
+clclk2 lclk2 0 48f
+clclk3 lclk3 0 48f
 
 * LOADS
 cl0 dout0 0 20f
 cld dclk 0 20f
 
 .control
-save clk2g rc_run trk0 xch0.op xch0.on
+save clk2g rc_run xch0.op xch0.on inp inn trk0 trkb0 eq0 xch0.hp xch0.hn vdda xch0.xth.gatep xch0.xth.gaten xch0.xth.topp xch0.xth.topn xch0.xth.botp xch0.xth.botn xch0.xth.midp xch0.xth.midn xch0.xth.conp xch0.xth.conn xch0.xth.pdp xch0.xth.pdn
 tran 10p 46n
 let op0 = v(xch0.op)
 let on0 = v(xch0.on)
-write th_hd3.raw clk2g rc_run trk0 op0 on0
+write th_hd3.raw clk2g rc_run op0 on0 inp inn trk0 trkb0 eq0 xch0.hp xch0.hn vdda xch0.xth.gatep xch0.xth.gaten xch0.xth.topp xch0.xth.topn xch0.xth.botp xch0.xth.botn xch0.xth.midp xch0.xth.midn xch0.xth.conp xch0.xth.conn xch0.xth.pdp xch0.xth.pdn
 .endc
 
 .end

@@ -1,4 +1,4 @@
-* Jewsa wake-up: cold and after a 20 ns sleep, at two clk500 phases, latch inputs preset
+* Jewsa wake-up: cold, then after a long sleep with clk2g starting 30 ns after en
 .include ../cells/jw_clkgen.sp
 .include ../cells/jw_channel.sp
 .include ../cells/jewsa.sp
@@ -12,8 +12,12 @@
 .param ten1 = 2n
 .param toff = 62n
 .param tstop = 63.4n
-.param tstart = 80.8n
+.param tstart500 = 80.5n
 .param ten2 = 82n
+.param tstart2g = 111.9n
+.param tpull1 = 66n
+.param tpull2 = 81n
+.param gpull = 50u
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -26,13 +30,14 @@ rsp sp inp 25
 rsn sn inn 25
 
 * CLOCKS
-* Both stop low from tstop to tstart. clk500 comes back a quarter period later than before, so the
-* two wakes see two phases of clk500 against clk2g.
+* Both clocks stop low at tstop. clk500 comes back before the second wake a quarter of a clk2g
+* period later against the clk2g grid (0.62 against 0.37 ns), and clk2g only comes back with its
+* first rising edge 30 ns after en, long after rc_run has risen.
 vc2g c2gfree 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
 vc500a c500a 0 pulse(0 {vdd} 0.37n 30p 30p 0.97n 2n)
-vc500b c500b 0 pulse(0 {vdd} 0.87n 30p 30p 0.97n 2n)
-bc2g c2g 0 v = (time > {tstop} && time < {tstart}) ? 0 : v(c2gfree)
-bc500 c500 0 v = time < {tstop} ? v(c500a) : (time < {tstart} ? 0 : v(c500b))
+vc500b c500b 0 pulse(0 {vdd} 0.62n 30p 30p 0.97n 2n)
+bc2g c2g 0 v = (time > {tstop} && time < {tstart2g}) ? 0 : v(c2gfree)
+bc500 c500 0 v = time < {tstop} ? v(c500a) : (time < {tstart500} ? 0 : v(c500b))
 rc2g c2g clk2g 50
 rc500 c500 clk500 50
 
@@ -52,16 +57,23 @@ cl3 dout3 0 20f
 cld dclk 0 20f
 clr ready 0 20f
 
-* PRESET
-* A stored offset of 30 mV on every latch input pair, as a comparator could hold after a sleep.
-.ic v(xdut.xch0.xcmp.xp)=0.015 v(xdut.xch0.xcmp.xn)=-0.015
-.ic v(xdut.xch1.xcmp.xp)=-0.015 v(xdut.xch1.xcmp.xn)=0.015
-.ic v(xdut.xch2.xcmp.xp)=0.015 v(xdut.xch2.xcmp.xn)=-0.015
-.ic v(xdut.xch3.xcmp.xp)=-0.015 v(xdut.xch3.xcmp.xn)=0.015
+* LONG SLEEP
+* A sleep of milliseconds lets leakage carry every equalised hold pair to about 0.40 V. These
+* bench-side currents stand for that leakage: they pull each hold node to 0.40 V during the short
+* sleep before the second wake and are exactly zero outside it, so that wake starts where a long
+* sleep leaves the macro.
+bhp0 0 xdut.xch0.hp i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v(xdut.xch0.hp)) : 0
+bhn0 0 xdut.xch0.hn i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v(xdut.xch0.hn)) : 0
+bhp1 0 xdut.xch1.hp i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v(xdut.xch1.hp)) : 0
+bhn1 0 xdut.xch1.hn i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v(xdut.xch1.hn)) : 0
+bhp2 0 xdut.xch2.hp i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v(xdut.xch2.hp)) : 0
+bhn2 0 xdut.xch2.hn i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v(xdut.xch2.hn)) : 0
+bhp3 0 xdut.xch3.hp i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v(xdut.xch3.hp)) : 0
+bhn3 0 xdut.xch3.hn i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v(xdut.xch3.hn)) : 0
 
 .control
 save clk2g dclk ready en dout0 dout1 dout2 dout3 xdut.trk0 xdut.trk1 xdut.trk2 xdut.trk3 xdut.xch0.hp xdut.xch0.hn xdut.xch1.hp xdut.xch1.hn xdut.xch2.hp xdut.xch2.hn xdut.xch3.hp xdut.xch3.hn
-tran 10p 142n
+tran 10p 150n
 let trk0 = v(xdut.trk0)
 let trk1 = v(xdut.trk1)
 let trk2 = v(xdut.trk2)
@@ -74,6 +86,17 @@ let hp2 = v(xdut.xch2.hp)
 let hn2 = v(xdut.xch2.hn)
 let hp3 = v(xdut.xch3.hp)
 let hn3 = v(xdut.xch3.hn)
+let lo = 1
+let hi = 0
+foreach node xch0.hp xch0.hn xch1.hp xch1.hn xch2.hp xch2.hn xch3.hp xch3.hn
+  meas tran vx find v(xdut.{$node}) at=82n
+  let lo = min(lo, vx)
+  let hi = max(hi, vx)
+end
+let sleep_hold_min_v = lo
+let sleep_hold_max_v = hi
+echo "sleep_hold_min_v = $&sleep_hold_min_v"
+echo "sleep_hold_max_v = $&sleep_hold_max_v"
 write wake.raw clk2g dclk ready en dout0 dout1 dout2 dout3 trk0 trk1 trk2 trk3 hp0 hn0 hp1 hn1 hp2 hn2 hp3 hn3
 .endc
 

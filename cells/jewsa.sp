@@ -1,7 +1,7 @@
 .subckt jewsa inp inn clk2g clk500 rst_n en ibias dout0 dout1 dout2 dout3 dclk ready vdda vddc vss
 
 * SEQUENCER
-xseq clk500 rst_n en bias_en rc_run ready vddc vss jw_seq
+xseq clk500 rst_n en dclk bias_en rc_run ready vddc vss jw_seq
 
 * BIAS AND CLOCKS
 xbias ibias bias_en vbn vbp vrl vdda vss jw_bias

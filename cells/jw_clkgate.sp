@@ -1,4 +1,4 @@
-.subckt jw_clkgate clk2g rc_run sync gck ckn stop vdd vss
+.subckt jw_clkgate clk2g rc_run sync cmb gck ckn stop en vdd vss
 
 * INPUT BUFFER
 * small first stage, so the 50 ohm source keeps its 30 ps edge; the second drives
@@ -20,7 +20,7 @@ xp4b m ck1 m3 vdd sg13_lv_pmos w=0.5u l=0.13u
 xn4b m ck2 m4 vss sg13_lv_nmos w=0.3u l=0.13u
 xn4a m4 en vss vss sg13_lv_nmos w=0.3u l=0.13u
 * en = not(m or stop): rc_run low clears en at once, so gck is never left high;
-* the series PMOS are wide to drive the 8u clock AND
+* the series PMOS are wide to drive the 8u clock AND and the common-mode gate
 xp5a en5 stop vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xp5b en m en5 vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xn5a en m vss vss sg13_lv_nmos w=1u l=0.13u
@@ -58,8 +58,13 @@ xn9b n9 sync vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * ckn falls three gates after gck rises, so the ring outputs change near the
 * middle of the low half of ckn at every corner. Fan-out about four per stage
 * into four pulse gates (88 um) and wire.
+* The first stage is a NAND with cmb, and cmb low holds ckn high through the
+* common-mode track. The static cmb NMOS sits at the foot and is twice as wide as
+* the ckx one, so the stack keeps about the strength of a 2.5u inverter.
 xp10 ck3 ckx vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xn10 ck3 ckx vss vss sg13_lv_nmos w=2.5u l=0.13u
+xp10b ck3 cmb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn10 ck3 ckx n10 vss sg13_lv_nmos w=4u l=0.13u ng=2
+xn10b n10 cmb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xp11 ck4 ck3 vdd vdd sg13_lv_pmos w=11u l=0.13u ng=5
 xn11 ck4 ck3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xp12 ckn ck4 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14

@@ -2,14 +2,35 @@
 + az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc vss
 
 * CLOCK GATE
-xgate clk2g rc_run sync gck ckn stop vddc vss jw_clkgate
+xgate clk2g rc_run sync cmb gck ckn stop open vddc vss jw_clkgate
+
+* RELEASE DIVIDER
+* Johnson counter on the gated clock, cleared by rc_run low. div_k rises at gck
+* edges k, k+8, k+16, and a shift of one edge keeps it in its valid sequence, so a
+* short first clock pulse only delays the release by one edge. It keeps running
+* with the ring: a clock stopped from gb came too late for div2's first setup at
+* ss_cold.
+xdiv1 div4b div4 gck stop vddc div1 div1b div1d vddc vss jw_tspc
+xdiv2 div1 div1b gck stop vddc div2 div2b div2d vddc vss jw_tspc
+xdiv3 div2 div2b gck stop vddc div3 div3b div3d vddc vss jw_tspc
+xdiv4 div3 div3b gck stop vddc div4 div4b div4d vddc vss jw_tspc
+
+* RELEASE STEPS
+* step1 rises once div3 has ended the common-mode track and keeps it ended. step2
+* and step3 rise with div2 at gck edges 10 and 18, and the two synchroniser stages
+* start the ring at edge 20, so trk is low with eq and az high for more than 16
+* cycles.
+xstep1 vddc vss div3d stop vddc step1 step1b step1d vddc vss jw_tspc
+xstep2 step1 step1b div2d stop vddc step2 step2b step2d vddc vss jw_tspc
+xstep3 step2 step2b div2d stop vddc step3 step3b step3d vddc vss jw_tspc
 
 * RELEASE
-* two stages cleared by rc_run and clocked by the gated clock; the first samples
-* rc_run itself, so it never evaluates against its own clear
-xsync1 rc_run stop gck stop vddc s1 s1b s1d vddc vss jw_tspc
+* step3 moves two clock-to-Q delays and a buffer after a gck edge, so the first
+* stage may take it one edge late at a slow corner; the second stage hands a
+* settled level on
+xsync1 step3 step3b gck stop vddc s1 s1b s1d vddc vss jw_tspc
 xsync2 s1 s1b gck stop vddc sync syncb syncd vddc vss jw_tspc
-xctl q0 q1 q2 sync d0 d0b d1 d1b dd ddb run halt vddc vss jw_ringctl
+xctl q0 q1 q2 sync open div3b step1b d0 d0b d1 d1b dd ddb run runaz halt cm cmb vddc vss jw_ringctl
 
 * RING COUNTER
 * stage 0 is set and the others cleared while halted
@@ -23,11 +44,12 @@ xword dd ddb gck halt vddc wq wqb wd vddc vss jw_tspc
 xdclk wd run dclk vddc vss jw_dclk
 
 * TRACK AND AUTO-ZERO PULSES
-* az of channel i+1 is q_i and not clk2g, the same gate as trk of channel i
-xpulse0 p0 ckn run trk0 trkb0 az1 azb1 vddc vss jw_pulse
-xpulse1 p1 ckn run trk1 trkb1 az2 azb2 vddc vss jw_pulse
-xpulse2 p2 ckn run trk2 trkb2 az3 azb3 vddc vss jw_pulse
-xpulse3 p3 ckn run trk3 trkb3 az0 azb0 vddc vss jw_pulse
+* az of channel i+1 is q_i and not clk2g, the same gate as trk of channel i. Channel
+* 1 takes the delayed run, because its first pulse follows the halt at once.
+xpulse0 p0 ckn runaz cm trk0 trkb0 az1 azb1 vddc vss jw_pulse
+xpulse1 p1 ckn run cm trk1 trkb1 az2 azb2 vddc vss jw_pulse
+xpulse2 p2 ckn run cm trk2 trkb2 az3 azb3 vddc vss jw_pulse
+xpulse3 p3 ckn run cm trk3 trkb3 az0 azb0 vddc vss jw_pulse
 
 * LATCH CLOCKS
 xlclk0 p2 run lclk0 vddc vss jw_and
@@ -37,7 +59,7 @@ xlclk3 p1 run lclk3 vddc vss jw_and
 
 * EQUALISE
 * every hold pair is shorted while the ring is halted, so the comparators auto-zero on
-* zero input
+* zero input at the common mode that the track left
 xeq0 p3 halt eq0 vddc vss jw_or
 xeq1 p0 halt eq1 vddc vss jw_or
 xeq2 p1 halt eq2 vddc vss jw_or
@@ -50,6 +72,10 @@ cwgck gck vss 10f
 cwckn ckn vss 15f
 cwrun run vss 6f
 cwhalt halt vss 4f
+cwcm cm vss 8f
+cwcmb cmb vss 4f
+cwdiv2 div2d vss 4f
+cwopen open vss 3f
 cwp0 p0 vss 3f
 cwp1 p1 vss 3f
 cwp2 p2 vss 3f

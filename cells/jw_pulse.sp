@@ -1,13 +1,20 @@
-.subckt jw_pulse q ckn run trk trkb az azb vdd vss
+.subckt jw_pulse q ckn run cm trk trkb az azb vdd vss
 
 * CLOCK GATE
 * q settles while ckn is low. The falling ckn edge is the sampling edge: one wide
 * PMOS lifts a into the drivers below (about 60 um). ckn sits at the top of the
 * stack, so that only it switches.
 xp1a a ckn vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7
-xp1b a q vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn1a a ckn a1 vss sg13_lv_nmos w=8u l=0.13u ng=4
 xn1b a1 q vss vss sg13_lv_nmos w=7u l=0.13u ng=4
+
+* COMMON-MODE TRACK
+* a = not(ckn and (q or cm)). The clock generator holds ckn high while cm is high,
+* so every channel tracks. cm only joins the q side, which never switches a while
+* ckn is high, so the sampling edge keeps its single PMOS.
+xp1b a q a2 vdd sg13_lv_pmos w=1.5u l=0.13u
+xp1c a2 cm vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xn1c a1 cm vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * TRACK DRIVERS
 * The track-and-hold takes about 110 fF on trk and 100 fF on trkb, with the bootstrap

@@ -1,34 +1,50 @@
-.subckt jw_ringctl q0 q1 q2 sync d0 d0b d1 d1b dd ddb run halt vdd vss
+.subckt jw_ringctl q0 q1 q2 sync open div3b step1b d0 d0b d1 d1b dd ddb run runaz halt cm cmb vdd vss
 
 * RUN AND HALT
-* halt drives four clear inputs; run drives nine level gates and a set input
+* halt drives four clear inputs and four eq gates; run drives eight level gates,
+* a set input and the az1 delay
 xp1 halt sync vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xn1 halt sync vss vss sg13_lv_nmos w=2u l=0.13u
 xp2 run halt vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 xn2 run halt vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 
+* FIRST AUTO-ZERO
+* Channel 1 auto-zeroes in the first slot after release, so its az must run on from
+* the halt into that slot's pulse. run reaches its gate about 0.3 ns late, after the
+* first ckn pulse has begun and before it ends, so az1 never dips; the two long
+* channels set the delay.
+xp11 ra run vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xn11 ra run vss vss sg13_lv_nmos w=0.3u l=0.5u
+xp12 rb ra vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xn12 rb ra vss vss sg13_lv_nmos w=0.3u l=0.5u
+xp13 rc rb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xn13 rc rb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp14 runaz rc vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn14 runaz rc vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * STAGE 0 INPUT
-* d0 = not((q0 or q1 or q2) and run) refills a zero-hot ring. While halted it
+* d0 = not((q0 or q1 or q2) and sync) refills a zero-hot ring. While halted it
 * agrees with the reset state, so a release inside the high clock phase never
 * flips a stage. One gate, so that a rising q0 reaches stage 0 in time at
-* ss_cold; the PMOS stack is doubled
+* ss_cold; the PMOS stack is doubled. Stages 0 and 1 take sync ahead of the run
+* buffers, so the first ring step follows it by one edge at ss_cold too.
 xn3a d3 q0 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xn3b d3 q1 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xn3c d3 q2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xn3d d0 run d3 vss sg13_lv_nmos w=2u l=0.13u
+xn3d d0 sync d3 vss sg13_lv_nmos w=2u l=0.13u
 xp3a d31 q0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xp3b d32 q1 d31 vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xp3c d0 q2 d32 vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xp3d d0 run vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp3d d0 sync vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp4 d0b d0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xn4 d0b d0 vss vss sg13_lv_nmos w=0.7u l=0.13u
 
 * STAGE 1 INPUT
-* d1 = q0 and run, low while halted for the same reason; light loads
+* d1 = q0 and sync, low while halted for the same reason; light loads
 xp5a d1b q0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp5b d1b run vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp5b d1b sync vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn5a d1b q0 d5 vss sg13_lv_nmos w=1u l=0.13u
-xn5b d5 run vss vss sg13_lv_nmos w=1u l=0.13u
+xn5b d5 sync vss vss sg13_lv_nmos w=1u l=0.13u
 xp6 d1 d1b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn6 d1 d1b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -40,5 +56,20 @@ xn7a ddb q1 vss vss sg13_lv_nmos w=0.7u l=0.13u
 xn7b ddb q2 vss vss sg13_lv_nmos w=0.7u l=0.13u
 xp8 dd ddb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xn8 dd ddb vss vss sg13_lv_nmos w=0.7u l=0.13u
+
+* COMMON-MODE TRACK
+* cm = open and not div3 and not step1. open is the clock gate's latched enable, so
+* the track starts before the first ring clock edge; div3 ends it two edges later,
+* and step1, which rises before div3 falls and stays high, keeps it ended. cmb
+* feeds one clock gate NAND and the cm driver (about 18 um); cm drives four pulse
+* gates (22 um).
+xp9a cmb open vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp9b cmb div3b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp9c cmb step1b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn9a cmb open n9 vss sg13_lv_nmos w=3u l=0.13u ng=2
+xn9b n9 div3b n9b vss sg13_lv_nmos w=3u l=0.13u ng=2
+xn9c n9b step1b vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xp10 cm cmb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn10 cm cmb vss vss sg13_lv_nmos w=2u l=0.13u
 
 .ends jw_ringctl

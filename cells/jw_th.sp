@@ -28,14 +28,19 @@ xcbn topn botn cap_cmim w=16u l=16u
 * The n-wells sit on the top plate, which is the highest node while tracking.
 * The trk-gated device blocks the top plate from draining into vdda during the few
 * tens of ps after trk rises, while the plate is already boosted and the gate is not.
-* Both refill the capacitor to within 2 mV of vdda in the 1.75 ns hold, the gate-gated
-* one is kept small because it loads the gate node.
+* Both refill the capacitor to within about 3 mV of vdda in the 1.75 ns hold, the
+* gate-gated one is kept small because it loads the gate node.
 xrtp vdda trk midp topp sg13_lv_pmos w=8u l=0.13u ng=4
 xrgp midp gatep topp topp sg13_lv_pmos w=3u l=0.13u
 xrtn vdda trk midn topn sg13_lv_pmos w=8u l=0.13u ng=4
 xrgn midn gaten topn topn sg13_lv_pmos w=3u l=0.13u
-xrbp botp trkb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xrbn botn trkb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* BOTTOM PLATE RESET
+* 8u brings the bottom plate down with the gate at the sampling edge, so that the top
+* plate never stands a full vdda above a gate that has already fallen. It also holds
+* the plate near vss against the input tie while trk leads trkb at the start of tracking.
+xrbp botp trkb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xrbn botn trkb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * BOTTOM PLATE TO INPUT
 * Driven by trk rather than by the boosted gate, so the bottom plate is held from the
@@ -44,7 +49,7 @@ xbip inp trk botp vss sg13_lv_nmos w=6u l=0.13u ng=2
 xbin inn trk botn vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * CONNECT SWITCHES
-* 8u lifts the gate within about 100 ps of trk at ss_cold
+* 8u lifts the gate within about 100 ps of trkb falling at ss_cold
 xcnp gatep conp topp topp sg13_lv_pmos w=8u l=0.13u ng=4
 xcnn gaten conn topn topn sg13_lv_pmos w=8u l=0.13u ng=4
 
@@ -55,8 +60,6 @@ xcdp conp trk inp vss sg13_lv_nmos w=3u l=0.13u
 xcdn conn trk inn vss sg13_lv_nmos w=3u l=0.13u
 xcup conp trk vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
 xcun conn trk vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
-xckp vdda trkb conp vss sg13_lv_nmos w=4u l=0.13u ng=2
-xckn vdda trkb conn vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * The kick capacitors couple trkb into the gate drive, about 55 fF each. At the sampling
 * edge they turn the connect switch off before the pull-down takes over, which sets the
@@ -67,13 +70,18 @@ xckcn trkb conn cap_cmim w=6u l=6u
 * GATE PRECHARGE
 * Diodes from trk lift the gate to about trk - Vt ahead of the boost, which saves charge on
 * the bootstrap capacitor. They only conduct from trk into the gate, so they never hold the
-* gate up while it falls.
-xgpp trk trk gatep vss sg13_lv_nmos w=4u l=0.13u ng=2
-xgpn trk trk gaten vss sg13_lv_nmos w=4u l=0.13u ng=2
+* gate up while it falls. They feed the pull-down's middle node, behind the protection
+* device, because trk falls about 30 ps before trkb rises and a diode on the gate itself
+* would then carry the whole boosted gate from gate to source. 6u also lifts the gate
+* a little against the pull-down while trk leads trkb, which keeps the top plate and
+* the connect gate within vdda of it.
+xgpp trk trk pdp vss sg13_lv_nmos w=6u l=0.13u ng=2
+xgpn trk trk pdn vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * GATE PULL-DOWN
 * The protection device keeps the pull-down's drain below vdda while the gate is boosted.
-* 16u each gives a gate fall under 20 ps at ss_cold with 25 ps clock edges.
+* 16u each gives a gate fall just under 20 ps at ss_cold behind the clock generator's
+* trkb edge, which rises in about 45 ps there.
 xprp gatep vdda pdp vss sg13_lv_nmos w=16u l=0.13u ng=4
 xprn gaten vdda pdn vss sg13_lv_nmos w=16u l=0.13u ng=4
 xpdp pdp trkb vss vss sg13_lv_nmos w=16u l=0.13u ng=4

@@ -51,7 +51,7 @@ clclk3 lclk3 0 30f
 cdclk dclk 0 20f
 
 .control
-tran 1p 48n 0 5p
+tran 1p 58n 0 5p
 
 let vh = @vddc[dc]
 let thm = vh/2
@@ -74,6 +74,63 @@ echo "run_delay_ns = $&run_delay_ns"
 echo "ring_start_ns = $&ring_start_ns"
 echo "first_sample_ns = $&first_sample_ns"
 echo "first_trk_width_ps = $&first_trk_width_ps"
+
+* COMMON-MODE TRACK AND HOLD
+* every trk line rises once after release and falls again before the ring starts;
+* the hold runs from the last of those falls to the first az or eq fall or trk rise
+let cmup = 0
+let cmdn = 1
+let cmlast = 0
+foreach ch 0 1 2 3
+  meas tran tcr when v(trk{$ch})=$&thm rise=1 from=$&trun
+  meas tran tcf when v(trk{$ch})=$&thm fall=1 from=$&trun
+  let cmup = max(cmup, tcr)
+  let cmdn = min(cmdn, tcf)
+  let cmlast = max(cmlast, tcf)
+end
+let tend = tgo + 1n
+foreach ch 0 1 2 3
+  meas tran tx when v(az{$ch})=$&thm fall=1 from=$&cmlast
+  let tend = min(tend, tx)
+  meas tran tx when v(eq{$ch})=$&thm fall=1 from=$&cmlast
+  let tend = min(tend, tx)
+  meas tran tx when v(trk{$ch})=$&thm rise=1 from=$&cmlast
+  let tend = min(tend, tx)
+end
+let cm_start_ns = (cmup - trun)*1e9
+let cm_track_cycles = (cmdn - cmup)/500p
+let hold_cycles = (tend - cmlast)/500p
+echo "cm_start_ns = $&cm_start_ns"
+echo "cm_track_cycles = $&cm_track_cycles"
+echo "hold_cycles = $&hold_cycles"
+
+* LEVELS THROUGH THE HOLD
+* az, azb, eq and trkb must stay at their rails from release to the end of the
+* hold, and trk, lclk and dclk low once the track has ended
+let ta = cmlast + 150p
+let tb = tend - 100p
+let hmin = vh
+let lmax = 0
+foreach line az0 az1 az2 az3 eq0 eq1 eq2 eq3 trkb0 trkb1 trkb2 trkb3
+  meas tran vx min v({$line}) from=$&ta to=$&tb
+  let hmin = min(hmin, vx)
+end
+foreach line azb0 azb1 azb2 azb3 trk0 trk1 trk2 trk3 lclk0 lclk1 lclk2 lclk3 dclk
+  meas tran vx max v({$line}) from=$&ta to=$&tb
+  let lmax = max(lmax, vx)
+end
+foreach line az0 az1 az2 az3 eq0 eq1 eq2 eq3
+  meas tran vx min v({$line}) from=0 to=$&tb
+  let hmin = min(hmin, vx)
+end
+foreach line lclk0 lclk1 lclk2 lclk3 dclk
+  meas tran vx max v({$line}) from=0 to=$&tb
+  let lmax = max(lmax, vx)
+end
+let hold_high_min_v = hmin
+let hold_low_max_v = lmax
+echo "hold_high_min_v = $&hold_high_min_v"
+echo "hold_low_max_v = $&hold_low_max_v"
 
 * PULSES PER CHANNEL CYCLE
 * each window starts 0.5 ns before the line's active edge, where it rests;

@@ -1,7 +1,7 @@
 jw_clkgen power-down bench
 
 .include $ROOT/cells/jw_clkgen.sp
-.param tstop=8.06n
+.param tstop=16.06n
 
 * SUPPLIES
 * each block has its own vddc source, so its current is read apart
@@ -11,24 +11,13 @@ vddl vddl 0 {vdd}
 vaux vaux 0 {vdd}
 
 * CLOCK
-* 2 GHz from 50 ohm with 30 ps edges; it stops high from 12.0 ns to 212.25 ns,
-* runs again and stops low from 216.25 ns
-vclk clksrc 0 pwl(0.000n 0 0.030n {vdd} 0.250n {vdd} 0.280n 0 0.500n 0 0.530n {vdd} 0.750n {vdd} 0.780n 0 1.000n 0
-+ 1.030n {vdd} 1.250n {vdd} 1.280n 0 1.500n 0 1.530n {vdd} 1.750n {vdd} 1.780n 0 2.000n 0 2.030n {vdd}
-+ 2.250n {vdd} 2.280n 0 2.500n 0 2.530n {vdd} 2.750n {vdd} 2.780n 0 3.000n 0 3.030n {vdd} 3.250n {vdd}
-+ 3.280n 0 3.500n 0 3.530n {vdd} 3.750n {vdd} 3.780n 0 4.000n 0 4.030n {vdd} 4.250n {vdd} 4.280n 0
-+ 4.500n 0 4.530n {vdd} 4.750n {vdd} 4.780n 0 5.000n 0 5.030n {vdd} 5.250n {vdd} 5.280n 0 5.500n 0
-+ 5.530n {vdd} 5.750n {vdd} 5.780n 0 6.000n 0 6.030n {vdd} 6.250n {vdd} 6.280n 0 6.500n 0 6.530n {vdd}
-+ 6.750n {vdd} 6.780n 0 7.000n 0 7.030n {vdd} 7.250n {vdd} 7.280n 0 7.500n 0 7.530n {vdd} 7.750n {vdd}
-+ 7.780n 0 8.000n 0 8.030n {vdd} 8.250n {vdd} 8.280n 0 8.500n 0 8.530n {vdd} 8.750n {vdd} 8.780n 0
-+ 9.000n 0 9.030n {vdd} 9.250n {vdd} 9.280n 0 9.500n 0 9.530n {vdd} 9.750n {vdd} 9.780n 0 10.000n 0
-+ 10.030n {vdd} 10.250n {vdd} 10.280n 0 10.500n 0 10.530n {vdd} 10.750n {vdd} 10.780n 0 11.000n 0
-+ 11.030n {vdd} 11.250n {vdd} 11.280n 0 11.500n 0 11.530n {vdd} 11.750n {vdd} 11.780n 0 12.000n 0
-+ 12.030n {vdd} 212.250n {vdd} 212.280n 0 212.500n 0 212.530n {vdd} 212.750n {vdd} 212.780n 0 213.000n
-+ 0 213.030n {vdd} 213.250n {vdd} 213.280n 0 213.500n 0 213.530n {vdd} 213.750n {vdd} 213.780n 0
-+ 214.000n 0 214.030n {vdd} 214.250n {vdd} 214.280n 0 214.500n 0 214.530n {vdd} 214.750n {vdd}
-+ 214.780n 0 215.000n 0 215.030n {vdd} 215.250n {vdd} 215.280n 0 215.500n 0 215.530n {vdd} 215.750n
-+ {vdd} 215.780n 0 216.000n 0 216.030n {vdd} 216.250n {vdd} 216.280n 0)
+* 2 GHz from 50 ohm with 30 ps edges; it stops high from 17.03 ns to 217.25 ns,
+* runs again and stops low from 221.28 ns. Each switch-over meets a pulse train at
+* the level that it holds, so no edge is cut, and the trains end, so nothing moves
+* while the clock is stopped.
+vca ca 0 pulse(0 {vdd} 0 30p 30p 220p 500p 35)
+vcb cb 0 pulse(0 {vdd} 217n 30p 30p 220p 500p 9)
+bclk clksrc 0 v = time < 17.03n ? v(ca) : (time < 217.25n ? {vdd} : (time < 221.28n ? v(cb) : 0))
 rclk clksrc clk2g 50
 
 * RUN ENABLE
@@ -94,16 +83,16 @@ let ilow = 0
 let errors = 0
 let midmax = 0
 foreach phase 60 190 310 440
-  let tv = 8e-9 + $phase*1e-12
+  let tv = 16e-9 + $phase*1e-12
   alterparam tstop = $&tv
   reset
-  tran 1p 416n 0 1n
+  tran 1p 421n 0 1n
 
   * ENTRY CHECK
   * the ring ran before rc_run fell
   meas tran tshift when v(xdut.q1)=$&thm rise=1
   * STOPS
-  foreach stop 211 415
+  foreach stop 216 420
     let ts = $stop*1e-9
     meas tran iend find i(vddc) at=$&ts
     let iua = -iend*1e6
@@ -112,14 +101,15 @@ foreach phase 60 190 310 440
     else
       let ilow = max(ilow, iua)
     end
-    foreach line trk0 trk1 trk2 trk3 eq0 eq1 eq2 eq3 az0 az1 az2 az3 lclk0 lclk1 lclk2 lclk3 dclk
+    * halted: trk, azb, lclk and dclk low, trkb, eq and az high
+    foreach line trk0 trk1 trk2 trk3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk
       meas tran vx find v({$line}) at=$&ts
       if vx > 0.1*vh
         echo "phase $phase stop $stop: {$line} at $&vx"
         let errors = errors + 1
       end
     end
-    foreach line trkb0 trkb1 trkb2 trkb3 azb0 azb1 azb2 azb3
+    foreach line trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
       meas tran vx find v({$line}) at=$&ts
       if vx < 0.9*vh
         echo "phase $phase stop $stop: {$line} at $&vx"
@@ -136,7 +126,7 @@ foreach phase 60 190 310 440
         let errors = errors + 1
       end
     end
-    foreach node ckn d0 d0b d1 d1b dd ddb gck halt p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run s1 s1b stop sync syncb wd wq wqb xdclk.yb xeq0.yb xeq1.yb xeq2.yb xeq3.yb xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.en xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn
+    foreach node cm cmb ckn d0 d0b d1 d1b dd ddb div1 div1b div1d div2 div2b div2d div3 div3b div3d div4 div4b div4d gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run runaz s1 s1b step1 step1b step1d step2 step2b step2d step3 step3b step3d stop sync syncb wd wq wqb xctl.ra xctl.rb xctl.rc xdclk.yb xeq0.yb xeq1.yb xeq2.yb xeq3.yb xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn xdiv1.n1 xdiv1.n1b xdiv1.x xdiv1.xb xdiv1.xn xdiv2.n1 xdiv2.n1b xdiv2.x xdiv2.xb xdiv2.xn xdiv3.n1 xdiv3.n1b xdiv3.x xdiv3.xb xdiv3.xn xdiv4.n1 xdiv4.n1b xdiv4.x xdiv4.xb xdiv4.xn xstep1.n1 xstep1.n1b xstep1.x xstep1.xb xstep1.xn xstep2.n1 xstep2.n1b xstep2.x xstep2.xb xstep2.xn xstep3.n1 xstep3.n1b xstep3.x xstep3.xb xstep3.xn
       meas tran vx find v(xdut.{$node}) at=$&ts
       let mid = min(vx, vh - vx)
       if mid > 0.1*vh
@@ -160,7 +150,7 @@ let idch = -i(vddh)[0]*1e6
 let idcl = -i(vddl)[0]*1e6
 let dcmid = 0
 foreach inst xdch xdcl
-  foreach node ckn d0 d0b d1 d1b dd ddb gck halt p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run s1 s1b stop sync syncb wd wq wqb xdclk.yb xeq0.yb xeq1.yb xeq2.yb xeq3.yb xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.en xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn
+  foreach node cm cmb ckn d0 d0b d1 d1b dd ddb div1 div1b div1d div2 div2b div2d div3 div3b div3d div4 div4b div4d gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run runaz s1 s1b step1 step1b step1d step2 step2b step2d step3 step3b step3d stop sync syncb wd wq wqb xctl.ra xctl.rb xctl.rc xdclk.yb xeq0.yb xeq1.yb xeq2.yb xeq3.yb xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn xdiv1.n1 xdiv1.n1b xdiv1.x xdiv1.xb xdiv1.xn xdiv2.n1 xdiv2.n1b xdiv2.x xdiv2.xb xdiv2.xn xdiv3.n1 xdiv3.n1b xdiv3.x xdiv3.xb xdiv3.xn xdiv4.n1 xdiv4.n1b xdiv4.x xdiv4.xb xdiv4.xn xstep1.n1 xstep1.n1b xstep1.x xstep1.xb xstep1.xn xstep2.n1 xstep2.n1b xstep2.x xstep2.xb xstep2.xn xstep3.n1 xstep3.n1b xstep3.x xstep3.xb xstep3.xn
     let vx = v({$inst}.{$node})[0]
     let mid = min(vx, vh - vx)
     if mid > 0.1*vh

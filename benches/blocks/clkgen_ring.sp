@@ -11,7 +11,8 @@ vclk clksrc 0 pulse(0 {vdd} 0.5n 30p 30p 220p 500p)
 rclk clksrc clk2g 50
 
 * RUN ENABLE
-* high from the start; the release stages start set, so the ring runs at once
+* high from the start; the release steps and stages start set, so the ring runs at
+* once
 vrun rc_run 0 {vdd}
 
 * BLOCKS
@@ -27,12 +28,15 @@ xc clk2g rc_run trk0c trk1c trk2c trk3c trkb0c trkb1c trkb2c trkb3c
 * zero-hot
 .ic v(xa.q0)=0 v(xa.q1)=0 v(xa.q2)=0 v(xa.q3)=0
 .ic v(xa.s1)={vdd} v(xa.sync)={vdd}
+.ic v(xa.step1)={vdd} v(xa.step2)={vdd} v(xa.step3)={vdd}
 * two-hot
 .ic v(xb.q0)={vdd} v(xb.q1)=0 v(xb.q2)={vdd} v(xb.q3)=0
 .ic v(xb.s1)={vdd} v(xb.sync)={vdd}
+.ic v(xb.step1)={vdd} v(xb.step2)={vdd} v(xb.step3)={vdd}
 * all-hot
 .ic v(xc.q0)={vdd} v(xc.q1)={vdd} v(xc.q2)={vdd} v(xc.q3)={vdd}
 .ic v(xc.s1)={vdd} v(xc.sync)={vdd}
+.ic v(xc.step1)={vdd} v(xc.step2)={vdd} v(xc.step3)={vdd}
 
 .control
 tran 1p 8n 0 5p

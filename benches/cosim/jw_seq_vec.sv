@@ -1,14 +1,15 @@
 // Vector wrapper that lets ngspice's d_cosim run jw_seq in Icarus.
 `timescale 1ps / 1ps
 module jw_seq_vec (
-    input  logic [2:0] in,   // {en, rst_n, clk}
+    input  logic [3:0] in,   // {en, rst_n, clk, dclk}
     output logic [2:0] out   // {ready, rc_run, bias_en}
 );
 
   jw_seq sequencer (
-      .clk    (in[0]),
-      .rst_n  (in[1]),
-      .en     (in[2]),
+      .clk    (in[1]),
+      .rst_n  (in[2]),
+      .en     (in[3]),
+      .dclk   (in[0]),
       .bias_en(out[0]),
       .rc_run (out[1]),
       .ready  (out[2])

@@ -1,0 +1,44 @@
+.subckt jw_azeq p gck run az azb eq vdd vss
+
+* ENABLE LATCH
+* transparent while gck is low. p (the channel's equalise slot) moves while gck is
+* high, so the latch holds a settled level through the whole high half.
+xp0 gckb gck vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn0 gckb gck vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp1a l1 p vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp1b lb gck l1 vdd sg13_lv_pmos w=1u l=0.13u
+xn1b lb gckb l2 vss sg13_lv_nmos w=0.5u l=0.13u
+xn1a l2 p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp2 l lb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn2 l lb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp3a k1 l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp3b lb gckb k1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xn3b lb gck k2 vss sg13_lv_nmos w=0.3u l=0.13u
+xn3a k2 l vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* AUTO-ZERO
+* az = (gck and l) or not run: high in the clock's high half of the slot after the
+* equalise slot, and held high while the ring is halted. It ends two gates after
+* gck falls, well before the track pulse, which waits for the ckn delay chain.
+xp4a n4 gck vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp4b n4 l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn4a n4 gck n4s vss sg13_lv_nmos w=2u l=0.13u
+xn4b n4s l vss vss sg13_lv_nmos w=2u l=0.13u
+* about 12 fF of comparator pins, wire and the gates below
+xp5a az n4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp5b az run vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn5a az n4 n5s vss sg13_lv_nmos w=3u l=0.13u ng=2
+xn5b n5s run vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xp6 azb az vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn6 azb az vss vss sg13_lv_nmos w=1u l=0.13u
+
+* EQUALISE
+* eq = p or az, so the hold pair stays shorted until the auto-zero pulse has ended
+xp7a eqb1 p vdd vdd sg13_lv_pmos w=1.4u l=0.13u
+xp7b eqb az eqb1 vdd sg13_lv_pmos w=1.4u l=0.13u
+xn7a eqb p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn7b eqb az vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp8 eq eqb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+xn8 eq eqb vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+.ends jw_azeq
