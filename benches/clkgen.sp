@@ -49,19 +49,19 @@ cld dclk 0 20f
 
 .control
 save xch0.xth.gatep vdda clk2g rc_run dclk trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dout0 dout3 vddc vddc#branch
-tran 10p 50n
-meas tran ic avg i(vddc) from=10n to=50n
+tran 10p 60n
+meas tran ic avg i(vddc) from=25n to=60n
 let clock_mw = -ic * v(vddc)[0] * 1e3
 let lo = 0.2 * v(vddc)[0]
 let hi = 0.8 * v(vddc)[0]
 let g90 = 0.9 * v(vdda)[0]
 let g10 = 0.1 * v(vdda)[0]
-meas tran trk_a when v(trk0)=$&hi fall=4
-meas tran trk_b when v(trk0)=$&lo fall=4
-meas tran trkb_a when v(trkb0)=$&lo rise=4
-meas tran trkb_b when v(trkb0)=$&hi rise=4
-meas tran gate_a when v(xch0.xth.gatep)=$&g90 fall=4
-meas tran gate_b when v(xch0.xth.gatep)=$&g10 fall=4
+meas tran trk_a when v(trk0)=$&hi fall=12
+meas tran trk_b when v(trk0)=$&lo fall=12
+meas tran trkb_a when v(trkb0)=$&lo rise=12
+meas tran trkb_b when v(trkb0)=$&hi rise=12
+meas tran gate_a when v(xch0.xth.gatep)=$&g90 fall=12
+meas tran gate_b when v(xch0.xth.gatep)=$&g10 fall=12
 let trk_fall_ps = (trk_b - trk_a) * 1e12
 let trkb_rise_ps = (trkb_b - trkb_a) * 1e12
 let gate_fall_ps = (gate_b - gate_a) * 1e12

@@ -15,16 +15,21 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 
 * STIMULUS
-* From ready on, a counter steps once a channel cycle while channel 0 equalises, and the input
-* follows a four-cycle pattern: +swing, probe, -swing, probe. Each probe cycle is preceded by
-* decisions of opposite sign in turn, so the latch inputs at the probe show what the storage keeps
-* of the last decision.
-bgate gate 0 v = min(max(v(eq0) / {vdd}, 0), 1) * min(max(v(ready) / {vdd}, 0), 1)
-cwin windows 0 1p
-rwin windows 0 1T
-bwin 0 windows i = 1p * v(gate) / {tslot}
-bphase phase 0 v = floor(v(windows) + 0.5) - 4 * floor((floor(v(windows) + 0.5)) / 4)
-bvd vd 0 v = {probe} + {swing} * ((v(phase) < 0.5) - (abs(v(phase) - 2) < 0.5))
+* A two-bit counter steps on each rise of channel 0's latch clock, so the input changes while
+* the channel decides and is settled long before it tracks again. The input follows a four-cycle
+* pattern: +swing, probe, -swing, probe. Each probe cycle is preceded by decisions of opposite
+* sign in turn, so the latch inputs at the probe show what the storage keeps of the last
+* decision. Every digital delay is given, because XSPICE's defaults are 1 ns.
+vone one 0 {vdd}
+aclock [lclk0 one] [tick high] stimulus_adc
+abit0 high tick low low bit0 bit0b stimulus_tff
+abit1 high bit0b low low bit1 bit1b stimulus_tff
+azero [0] [low] stimulus_adc
+adac [bit0 bit1] [vbit0 vbit1] stimulus_dac
+.model stimulus_adc adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 1p fall_delay = 1p)
+.model stimulus_tff d_tff(clk_delay = 1p set_delay = 1p reset_delay = 1p rise_delay = 1p fall_delay = 1p)
+.model stimulus_dac dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 input_load = 1f t_rise = 20p t_fall = 20p)
+bvd vd 0 v = {probe} + {swing} * (1 - v(vbit0)) * (1 - 2 * v(vbit1))
 
 * INPUT
 * 50 ohm differential source at the common mode

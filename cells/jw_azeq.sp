@@ -16,14 +16,27 @@ xp3b lb gckb k1 vdd sg13_lv_pmos w=0.5u l=0.13u
 xn3b lb gck k2 vss sg13_lv_nmos w=0.3u l=0.13u
 xn3a k2 l vss vss sg13_lv_nmos w=0.3u l=0.13u
 
+* START DELAY
+* The latch clock falls about 250 ps before gck rises. The reset's kick on the latch
+* inputs and the preamplifier's recovery from it decay for about 100 ps more before
+* az begins, so that the little of them that a pulse stores does not depend on the
+* decision.
+xp9 gd1 gck vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+xn9 gd1 gck vss vss sg13_lv_nmos w=0.3u l=0.3u
+xp10 gckd gd1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn10 gckd gd1 vss vss sg13_lv_nmos w=1u l=0.13u
+
 * AUTO-ZERO
-* az = (gck and l) or not run: high in the clock's high half of the slot after the
-* equalise slot, and held high while the ring is halted. It ends two gates after
-* gck falls, well before the track pulse, which waits for the ckn delay chain.
+* az = (gck and gckd and l) or not run: high in the later part of the clock's high
+* half of the slot after the equalise slot, and held high while the ring is halted.
+* It ends two gates after gck falls, well before the track pulse, which waits for the
+* ckn delay chain.
 xp4a n4 gck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp4b n4 l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn4a n4 gck n4s vss sg13_lv_nmos w=2u l=0.13u
-xn4b n4s l vss vss sg13_lv_nmos w=2u l=0.13u
+xp4c n4 gckd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn4a n4 gck n4s vss sg13_lv_nmos w=3u l=0.13u ng=2
+xn4c n4s gckd n4t vss sg13_lv_nmos w=3u l=0.13u ng=2
+xn4b n4t l vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * about 12 fF of comparator pins, wire and the gates below
 xp5a az n4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xp5b az run vdd vdd sg13_lv_pmos w=2u l=0.13u

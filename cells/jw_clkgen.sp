@@ -30,7 +30,7 @@ xstep3 step2 step2b div2d stop vddc step3 step3b step3d vddc vss jw_tspc
 * settled level on
 xsync1 step3 step3b gck stop vddc s1 s1b s1d vddc vss jw_tspc
 xsync2 s1 s1b gck stop vddc sync syncb syncd vddc vss jw_tspc
-xctl q0 q1 q2 sync open div3b step1b d0 d0b d1 d1b dd ddb run runaz halt cm cmb vddc vss jw_ringctl
+xctl q0 q1 q2 sync open div3b step1b d0 d0b d1 d1b dd ddb run halt cm cmb vddc vss jw_ringctl
 
 * RING COUNTER
 * stage 0 is set and the others cleared while halted
@@ -43,13 +43,11 @@ xring3 q2 q2b gck halt vddc q3 q3b p3 vddc vss jw_tspc
 xword dd ddb gck halt vddc wq wqb wd vddc vss jw_tspc
 xdclk wd run dclk vddc vss jw_dclk
 
-* TRACK AND AUTO-ZERO PULSES
-* az of channel i+1 is q_i and not clk2g, the same gate as trk of channel i. Channel
-* 1 takes the delayed run, because its first pulse follows the halt at once.
-xpulse0 p0 ckn runaz cm trk0 trkb0 az1 azb1 vddc vss jw_pulse
-xpulse1 p1 ckn run cm trk1 trkb1 az2 azb2 vddc vss jw_pulse
-xpulse2 p2 ckn run cm trk2 trkb2 az3 azb3 vddc vss jw_pulse
-xpulse3 p3 ckn run cm trk3 trkb3 az0 azb0 vddc vss jw_pulse
+* TRACK PULSES
+xpulse0 p0 ckn cm trk0 trkb0 vddc vss jw_pulse
+xpulse1 p1 ckn cm trk1 trkb1 vddc vss jw_pulse
+xpulse2 p2 ckn cm trk2 trkb2 vddc vss jw_pulse
+xpulse3 p3 ckn cm trk3 trkb3 vddc vss jw_pulse
 
 * LATCH CLOCKS
 xlclk0 p2 run lclk0 vddc vss jw_and
@@ -57,13 +55,16 @@ xlclk1 p3 run lclk1 vddc vss jw_and
 xlclk2 p0 run lclk2 vddc vss jw_and
 xlclk3 p1 run lclk3 vddc vss jw_and
 
-* EQUALISE
-* every hold pair is shorted while the ring is halted, so the comparators auto-zero on
-* zero input at the common mode that the track left
-xeq0 p3 halt eq0 vddc vss jw_or
-xeq1 p0 halt eq1 vddc vss jw_or
-xeq2 p1 halt eq2 vddc vss jw_or
-xeq3 p2 halt eq3 vddc vss jw_or
+* AUTO-ZERO AND EQUALISE
+* Channel i equalises in slot i+3 and auto-zeroes in the clock's high half of the slot
+* after it, while the hold pair is still shorted. By then the latch has been reset for
+* about 300 ps and the preamplifier has recovered from the decision's kick, so neither
+* is stored. Every hold pair is shorted and every comparator auto-zeroes while the ring
+* is halted, at the common mode that the track left.
+xazeq0 p3 gck run az0 azb0 eq0 vddc vss jw_azeq
+xazeq1 p0 gck run az1 azb1 eq1 vddc vss jw_azeq
+xazeq2 p1 gck run az2 azb2 eq2 vddc vss jw_azeq
+xazeq3 p2 gck run az3 azb3 eq3 vddc vss jw_azeq
 
 * WIRE LOADS
 * estimates before layout at about 0.2 fF/um; the four channels' lines are

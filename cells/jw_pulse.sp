@@ -1,4 +1,4 @@
-.subckt jw_pulse q ckn run cm trk trkb az azb vdd vss
+.subckt jw_pulse q ckn cm trk trkb vdd vss
 
 * CLOCK GATE
 * q settles while ckn is low. The falling ckn edge is the sampling edge: one wide
@@ -26,17 +26,5 @@ xp3 b a vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
 xn3 b a vss vss sg13_lv_nmos w=9u l=0.13u ng=5
 xp4 trkb b vdd vdd sg13_lv_pmos w=34u l=0.13u ng=17
 xn4 trkb b vss vss sg13_lv_nmos w=10u l=0.13u ng=5
-
-* AUTO-ZERO DRIVERS
-* The next channel's az is the same q and not clk2g, so it shares this gate. az is
-* also held high while the ring is halted, so that every comparator auto-zeroes
-* continuously while the bias settles; its storage needs several time constants of
-* about 1.4 ns, which the 250 ps pulses alone give only over many cycles.
-xp5a az a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xp5b az run vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn5a az a n5 vss sg13_lv_nmos w=2u l=0.13u
-xn5b n5 run vss vss sg13_lv_nmos w=2u l=0.13u
-xp6 azb az vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn6 azb az vss vss sg13_lv_nmos w=1u l=0.13u
 
 .ends jw_pulse

@@ -1,26 +1,11 @@
-.subckt jw_ringctl q0 q1 q2 sync open div3b step1b d0 d0b d1 d1b dd ddb run runaz halt cm cmb vdd vss
+.subckt jw_ringctl q0 q1 q2 sync open div3b step1b d0 d0b d1 d1b dd ddb run halt cm cmb vdd vss
 
 * RUN AND HALT
-* halt drives four clear inputs and four eq gates; run drives eight level gates,
-* a set input and the az1 delay
+* halt drives four clear inputs; run drives eight level gates and a set input
 xp1 halt sync vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xn1 halt sync vss vss sg13_lv_nmos w=2u l=0.13u
 xp2 run halt vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 xn2 run halt vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-
-* FIRST AUTO-ZERO
-* Channel 1 auto-zeroes in the first slot after release, so its az must run on from
-* the halt into that slot's pulse. run reaches its gate about 0.3 ns late, after the
-* first ckn pulse has begun and before it ends, so az1 never dips; the two long
-* channels set the delay.
-xp11 ra run vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xn11 ra run vss vss sg13_lv_nmos w=0.3u l=0.5u
-xp12 rb ra vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xn12 rb ra vss vss sg13_lv_nmos w=0.3u l=0.5u
-xp13 rc rb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xn13 rc rb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xp14 runaz rc vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn14 runaz rc vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * STAGE 0 INPUT
 * d0 = not((q0 or q1 or q2) and sync) refills a zero-hot ring. While halted it
