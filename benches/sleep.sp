@@ -13,8 +13,8 @@
 .param tstop1 = 70.6n
 .param tstart1 = 1070.6n
 .param ten2 = 1072n
-.param toff2 = 1110.35n
-.param tstop2 = 1111.45n
+.param toff2 = 1114.35n
+.param tstop2 = 1115.45n
 .param tend = 2112n
 
 * SUPPLIES
@@ -33,9 +33,9 @@ rsn sn inn 25
 * low within 1.1 ns of en falling. Each clock is two finite pulse trains, so that nothing in the
 * bench switches while the clocks are stopped.
 vc2ga c2ga 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot} 142)
-vc2gb c2gb 0 pulse(0 {vdd} 1070.5n 30p 30p {tslot/2-30p} {tslot} 82)
+vc2gb c2gb 0 pulse(0 {vdd} 1070.5n 30p 30p {tslot/2-30p} {tslot} 90)
 vc500a c500a 0 pulse(0 {vdd} 0.37n 30p 30p 0.97n 2n 36)
-vc500b c500b 0 pulse(0 {vdd} 1070.37n 30p 30p 0.97n 2n 21)
+vc500b c500b 0 pulse(0 {vdd} 1070.37n 30p 30p 0.97n 2n 23)
 bc2g c2g 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c2ga) + v(c2gb))
 bc500 c500 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c500a) + v(c500b))
 rc2g c2g clk2g 50

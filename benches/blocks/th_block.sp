@@ -15,26 +15,13 @@ rsp srcp inp 25
 rsn srcn inn 25
 
 * CLOCK DRIVERS
-* trk and trkb come from a copy of the clock generator's pulse gate and track drivers,
-* so that trkb follows trk by one stage at both edges as in the macro. The pulse clock
+* trk and trkb come from the clock generator's own pulse gate and track drivers, so that
+* trkb follows trk by one stage at both edges as in the macro. The pulse clock
 * and the ring outputs get 30 ps edges through inverters of the clock generator's sizes.
 .subckt inv in out vdd wp=2u wn=1u ngp=1 ngn=1
 xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 xn out in 0 0 sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 .ends inv
-
-.subckt trkgate q ckn trk trkb vdd
-xp1a a ckn vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7
-xp1b a q vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xn1a a ckn a1 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xn1b a1 q 0 0 sg13_lv_nmos w=7u l=0.13u ng=4
-xp2 trk a vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
-xn2 trk a 0 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xp3 b a vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
-xn3 b a 0 0 sg13_lv_nmos w=9u l=0.13u ng=5
-xp4 trkb b vdd vdd sg13_lv_pmos w=34u l=0.13u ng=17
-xn4 trkb b 0 0 sg13_lv_nmos w=10u l=0.13u ng=5
-.ends trkgate
 
 .subckt buf2 in out vdd
 xn1 mid in 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
@@ -54,7 +41,7 @@ cwckn ckn 0 15f
 .param teq={2n + ((slot + 3) - 4*floor((slot + 3)/4))*0.5n - 15p}
 vq iq 0 pulse({vdd} 0 {tq} 30p 30p 470p 2n)
 xq iq q vdd inv wp=4u wn=2u ngp=2
-xgate q ckn trk trkb vdd trkgate
+xgate q ckn 0 trk trkb vdd 0 jw_pulse
 cwtrk trk 0 8f
 cwtrkb trkb 0 8f
 veq ieq 0 pulse(0 {vdd} {teq} 30p 30p 470p 2n)
