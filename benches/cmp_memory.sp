@@ -1,5 +1,5 @@
 * Comparator storage memory: one channel woken from a long sleep, then inputs that alternate around a small test value
-.include ../cells/jw_clkgen.sp
+.include standin_clock.sp
 .include ../cells/jw_channel.sp
 .include cosim/jw_seq.sp
 .option klu
@@ -50,11 +50,11 @@ ven enr 0 pwl(0 0 {ten} 0 {ten+30p} {vdd})
 ren enr en 50
 iref 0 ibias pwl(0 0 {ten} 0 {ten+100p} 50u)
 
-* SEQUENCER, BIAS, CLOCK GENERATOR AND CHANNEL 0
+* SEQUENCER, BIAS, CHANNEL 0 AND ITS CLOCKS
+* channel 0's own drivers and the product's clock gate, with the ring in XSPICE (standin_clock.sp)
 xseq clk500 rst_n en dclk bias_en rc_run ready vddc 0 jw_seq
 xbias ibias bias_en vbn vbp vrl vdda 0 jw_bias
-xclk clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
-+ azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
+xclk clk2g rc_run trk0 trkb0 eq0 az0 azb0 lclk0 dclk vddc 0 ch0_clock
 xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
 
 * LONG-SLEEP START
@@ -62,25 +62,6 @@ xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
 .ic v(xch0.hp)=0.4 v(xch0.hn)=0.4
 
 * LOADS
-* the pin loads of the three channels left out
-ctrk1 trk1 0 30f
-ctrk2 trk2 0 30f
-ctrk3 trk3 0 30f
-ctrkb1 trkb1 0 30f
-ctrkb2 trkb2 0 30f
-ctrkb3 trkb3 0 30f
-ceq1 eq1 0 10f
-ceq2 eq2 0 10f
-ceq3 eq3 0 10f
-caz1 az1 0 5f
-caz2 az2 0 5f
-caz3 az3 0 5f
-cazb1 azb1 0 2f
-cazb2 azb2 0 2f
-cazb3 azb3 0 2f
-clclk1 lclk1 0 48f
-clclk2 lclk2 0 48f
-clclk3 lclk3 0 48f
 cld dclk 0 20f
 clr ready 0 20f
 cl0 dout0 0 20f

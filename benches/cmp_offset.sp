@@ -1,5 +1,5 @@
 * Comparator offset after auto-zero: one channel, trip point found by a halving search
-.include ../cells/jw_clkgen.sp
+.include standin_clock.sp
 .include ../cells/jw_channel.sp
 .option klu
 
@@ -8,21 +8,25 @@
 .param trun = 1.1n
 .param tsearch = 12.5n
 .param first = 6m
+.param ttrk = 250p
 
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 
 * SEARCH
-* Once a channel cycle, while channel 0 equalises, the input steps against the last decision.
-* The step halves from window to window, so the input ends at the trip point.
-bgate gate 0 v = (time > {tsearch}) * min(max(v(eq0) / {vdd}, 0), 1)
+* Once a channel cycle, while channel 0 tracks, the input ramps against the last decision,
+* which the latch holds from the cycle before. The step halves from window to window, so the
+* input ends at the trip point. The window is the track pulse, half a clock period wide at every
+* corner; the equalise pulse, which was the window before, is longer than a slot since eq
+* covers the auto-zero, and its steps no longer summed to a halving search.
+bgate gate 0 v = (time > {tsearch}) * min(max(v(trk0) / {vdd}, 0), 1)
 cwin windows 0 1p
 rwin windows 0 1T
-bwin 0 windows i = 1p * v(gate) / {tslot}
+bwin 0 windows i = 1p * v(gate) / {ttrk}
 cvd vd 0 1p
 rvd vd 0 1T
-bvd 0 vd i = -1p * {first} * pow(2, -v(windows)) * (2 * v(dout0) / {vdd} - 1) * v(gate) / {tslot}
+bvd 0 vd i = -1p * {first} * pow(2, -v(windows)) * (2 * v(dout0) / {vdd} - 1) * v(gate) / {ttrk}
 
 * INPUT
 * 50 ohm differential source at the common mode
@@ -46,33 +50,14 @@ xc2n rc_run ctlb 0 0 sg13_lv_nmos w=1u l=0.13u
 iref 0 ibias 50u
 xbias ibias vddc vbn vbp vrl vdda 0 jw_bias
 
-* CLOCK GENERATOR AND CHANNEL 0
-xclk clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
-+ azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
+* CHANNEL 0 AND ITS CLOCKS
+* channel 0's own drivers and the product's clock gate, with the ring in XSPICE (standin_clock.sp)
+xclk clk2g rc_run trk0 trkb0 eq0 az0 azb0 lclk0 dclk vddc 0 ch0_clock
 xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
 
 * LOADS
-* the pin loads of the three channels left out
-ctrk1 trk1 0 30f
-ctrk2 trk2 0 30f
-ctrk3 trk3 0 30f
-ctrkb1 trkb1 0 30f
-ctrkb2 trkb2 0 30f
-ctrkb3 trkb3 0 30f
-ceq1 eq1 0 10f
-ceq2 eq2 0 10f
-ceq3 eq3 0 10f
-caz1 az1 0 5f
-caz2 az2 0 5f
-caz3 az3 0 5f
-cazb1 azb1 0 2f
-cazb2 azb2 0 2f
-cazb3 azb3 0 2f
-clclk1 lclk1 0 48f
-clclk2 lclk2 0 48f
-clclk3 lclk3 0 48f
-cld dclk 0 20f
 cl0 dout0 0 20f
+cld dclk 0 20f
 
 .control
 save vd inp inn trk0 lclk0 az0 eq0 dout0 xch0.hp xch0.hn xch0.xcmp.xp xch0.xcmp.xn xch0.xcmp.ap xch0.xcmp.an

@@ -25,7 +25,8 @@ HOLD_AFTER = 200e-12     # held sample read this long after trk falls
 DECISION_AFTER = 1.2e-9  # dout read this long after lclk rises, when the decision has settled
 GAIN_CYCLES = 6          # early search cycles, with large steps, that give A_V
 TRIP_CYCLES = 3          # last cycles, nearest the trip point
-BRACKET_SLACK = 50e-6    # decisions may disagree with the input order by this much near the trip point
+BRACKET_SLACK = 100e-6   # decisions may disagree with the input order by as much as the storage may keep
+                         # of the last decision (the memory_mv row, 0.1 mV at the channel input)
 
 
 class CheckError(Exception):
@@ -101,7 +102,9 @@ def terms(waves, vdd, start):
 
     final = rawfile.at(time, rawfile.signal(waves, "vd"), [time[-1]])[0]
     high = read("dout0", decisions + SETTLE_BEFORE + DECISION_AFTER) > vdd / 2
-    bracket(applied, high, final)
+    # the bracket is judged in the search's own variable: the input pins also carry the other
+    # channels' kick and the source's drop, which shift every applied value alike
+    bracket(read("vd", samples), high, final)
 
     last = slice(-TRIP_CYCLES, None)
     offset = -final

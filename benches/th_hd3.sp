@@ -1,5 +1,5 @@
 * Held-sample HD3: 200 mV coherent tone near 1.7 GHz, channel 0 at 500 MS/s, 16 samples
-.include ../cells/jw_clkgen.sp
+.include standin_clock.sp
 .include ../cells/jw_channel.sp
 .option klu
 
@@ -36,9 +36,12 @@ xc2n rc_run ctlb 0 0 sg13_lv_nmos w=1u l=0.13u
 iref 0 ibias 50u
 xbias ibias vddc vbn vbp vrl vdda 0 jw_bias
 
-* CLOCK GENERATOR
+* CLOCKS
+* the product's clock gate and the four channels' own pulse, latch-clock and auto-zero
+* drivers, with the ring in XSPICE (standin_clock.sp): every edge a track-and-hold sees
+* comes from the product's cells
 xclk clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
-+ azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
++ azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 quad_clock
 
 * CHANNEL 0 WITH ITS COMPARATOR
 xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel

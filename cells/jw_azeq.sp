@@ -34,8 +34,9 @@ xn10 gckd gd1 vss vss sg13_lv_nmos w=1u l=0.13u
 xp4a n4 gck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp4b n4 l vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp4c n4 gckd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn4a n4 gck n4s vss sg13_lv_nmos w=3u l=0.13u ng=2
-xn4c n4s gckd n4t vss sg13_lv_nmos w=3u l=0.13u ng=2
+* gckd arrives last and starts az, so it sits at the top of the stack
+xn4c n4 gckd n4s vss sg13_lv_nmos w=3u l=0.13u ng=2
+xn4a n4s gck n4t vss sg13_lv_nmos w=3u l=0.13u ng=2
 xn4b n4t l vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * about 12 fF of comparator pins, wire and the gates below
 xp5a az n4 vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -46,12 +47,24 @@ xp6 azb az vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn6 azb az vss vss sg13_lv_nmos w=1u l=0.13u
 
 * EQUALISE
-* eq = p or az, so the hold pair stays shorted until the auto-zero pulse has ended
-xp7a eqb1 p vdd vdd sg13_lv_pmos w=1.4u l=0.13u
-xp7b eqb az eqb1 vdd sg13_lv_pmos w=1.4u l=0.13u
-xn7a eqb p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn7b eqb az vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp8 eq eqb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xn8 eq eqb vss vss sg13_lv_nmos w=1.5u l=0.13u
-
+* eq = p or (gck and l) or not run = nand(pb, n5, run), with n5 = nand(gck, l): the hold
+* pair stays shorted through the whole clock-high half that holds the auto-zero pulse,
+* and is released three gates after the clock's gb rises (gck, n5, eq), while trk rises
+* six after it (ckx, ck3, ck4, ckn, a, trk). n5 is a gate of its own, so that the
+* auto-zero's n4, whose pulse is only about 110 ps wide at ss_cold, carries no more load.
+* Driving eq through an OR after az put it level with the track edge, and at ss_cold
+* it ate 80 ps of the 250 ps track.
+xp11a n5 gck vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp11b n5 l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn11a n5 gck n11 vss sg13_lv_nmos w=2u l=0.13u
+xn11b n11 l vss vss sg13_lv_nmos w=2u l=0.13u
+xp7 pb p vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn7 pb p vss vss sg13_lv_nmos w=0.5u l=0.13u
+* each NMOS three times a 1u inverter's, for the 1u eq switch and about 10 fF of wire
+xp8a eq pb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xp8b eq n5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xp8c eq run vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xn8a eq n5 n8s vss sg13_lv_nmos w=3u l=0.13u ng=2
+xn8b n8s pb n8t vss sg13_lv_nmos w=3u l=0.13u ng=2
+xn8c n8t run vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 .ends jw_azeq

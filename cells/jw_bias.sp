@@ -15,7 +15,7 @@ xcbn vbn vss cap_cmim w=11.5u l=11.5u
 * TURNAROUND
 * 4x ibias, so that vbp settles on its followers' gate load within the bias budget
 xturn vbp ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-* twice a follower source, so each follower carries 100 uA
+* the size of a follower source, so each follower carries 200 uA
 xpdiode vbp vbp vdda vdda sg13_lv_pmos w=160u l=0.3u ng=32
 xpoff vbp bias_en vdda vdda sg13_lv_pmos w=2u l=0.13u
 

@@ -103,3 +103,56 @@ Sequencer and benches
   count ran twice as fast. The bridge now has one threshold at vdd/2.
 - **Port order of the cosimulated vectors.** The d_cosim vectors map their first node to the most
   significant bit. The bridges list en, rst_n, clk and ready, rc_run, bias_en in that order.
+
+Second cut: storage that forgets, wake, stress and CI cost
+----------------------------------------------------------
+
+Failures met while mending the first cut after its review (R5 to R18). Figures are from the
+schematic, at the corner and bench named.
+
+- **Auto-zero too close to the latch reset.** With az in the slot after the decision, the reset's kick
+  on the floating latch inputs and the preamplifier's recovery were still moving when az closed, so
+  the stored value kept part of each decision (drift of 0.006 mV a cycle at constant input, cmp_wake).
+  jw_azeq now starts az about 100 ps into the clock's high half of the slot after the equalise slot,
+  340 to 420 ps after the latch clock falls (drift below 0.0011 mV a cycle at all three corners).
+- **Auto-zero pulse that vanished.** A start delay of one long inverter driving a 2u one left no
+  overlap with the clock's high half at ss_cold. The delay is two small inverters now, and the pulse
+  is 110 to 166 ps wide over the corners.
+- **Equalise level with the track edge.** eq was p or az through a NOR and an inverter after az, so it
+  fell in the same gate count as trk rose, and at ss_cold it shorted the hold pair for the first 80 ps
+  of the 250 ps track: th_hd3 gave -41 dBc there in CI. eq is now one NAND of pb, n5 = nand(gck, l)
+  and run, three gates after the clock's gb against six for trk (105 ps before trk at ss_cold).
+- **Auto-zero runt from a shared gate.** Driving that eq NAND from az's own n4 node narrowed n4's
+  110 ps pulse at ss_cold, and az peaked at 0.8 V (clkgen phase_pulses 0 at ss_cold). eq has its own
+  NAND (n5) now, and az is 140 ps wide at ss_cold with azb reaching 0.03 V.
+- **Track start late behind trkb.** The hold switch's gate only lifts once trkb has released the
+  pull-down and the bootstrap's bottom plate. trkb fell 70 ps behind trk at ss_cold through a 10u NMOS,
+  leaving about 80 ps of real track. The trkb stage is 22u/28u with a 13u stage before it now.
+- **Follower slewing into a larger preamplifier.** The preamplifier pair grew from 30u to 48u for gain.
+  With 100 uA the follower output still carried 6 % of the previous sample at the decision, and that
+  settling, which depends on the step, gave held-sample HD3 of -43 dBc at ss_cold while the hold nodes
+  themselves gave -55 dBc. The followers carry 150 uA now (-47 dBc, CM 0.18 V: -46 dBc).
+- **Offset search whose steps no longer halved.** cmp_offset integrated its step over the eq pulse,
+  which became about 1.5 slots wide when eq started to cover az, so the steps shrank by 2^-1.5 a window
+  and the search could not come back: every decision was 1 in CI (42 of 60 runs gave no value). The
+  window is the track pulse now, which is half a clock period at every corner.
+- **Bracket judged in two measures.** The offset checker compared the search's final vd with inputs
+  read at the pins, which also carry the other channels' kick (0.25 mV at tt), and refused good
+  searches. It judges the bracket in vd now, with a slack of 0.1 mV, what the memory_mv row lets the
+  storage keep of the last decision; one ss_cold sample disagreed with the input order by 27 uV.
+- **Memory stimulus miscounted.** The cmp_memory counter was first clocked by eq, which was 1.5 slots
+  wide and crossed its threshold twice at some corners. It counts lclk rises now.
+- **Halted operating point failed at ss_cold.** With the ring halted the hold pairs and latch inputs
+  float, and the operating point stopped with 'timestep too small'. A 1 Tohm shunt on every node
+  (rshunt) sets it and draws about 1 pA a node.
+- **Delay fit on the wrong branch.** With the track now ending about 325 ps after clk2g, the macro
+  checker's delay fit wrapped to the branch a slot away. It unwraps to the branch nearest the median
+  trk lag now.
+- **Track-and-hold stress.** 1.40 V gate-drain and gate-source on the recharge and connect devices at
+  ff_hot, CM 0.22 V (R15). The gate pre-charge diodes feed the pull-down's middle node now, the
+  bottom-plate reset is 8u and the NMOS from vdda on conp is gone; th_stress is 1.22 to 1.27 V at
+  tt and ss_cold.
+- **CI cost.** cmp_offset took 125 s a run with the whole clock generator, 60 runs a CI. The
+  single-channel benches (cmp_offset, cmp_memory) and th_hd3 now take the channels' clocks from the
+  product's clock gate and drivers with the ring in XSPICE (benches/standin_clock.sp), about 36 s a
+  run; benches/blocks/cmp_offset_full.sp and th_hd3 against the whole generator check that stand-in.

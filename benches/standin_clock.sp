@@ -1,0 +1,116 @@
+* Stand-in clock generator for the benches that need no wake: channel clocks from product cells
+*
+* The product's clock gate makes gck and ckn from clk2g, and each channel's own pulse, latch-clock
+* and auto-zero drivers (jw_pulse, jw_and, jw_azeq) make its trk, trkb, lclk, az, azb and eq, so
+* every edge that reaches a channel comes from the product's cells at the bench's corner. The
+* ring, its counter and its control, which only choose the slot and the release, are XSPICE
+* flip-flops clocked by that gck, with the release sequence of jw_clkgen measured at tt (th_hd3
+* deck, 2026-12-20): the common-mode track from the gate's open to the third gck edge, sync on
+* the 20th edge, run 130 ps after sync, and each ring phase 200 to 230 ps after its gck edge.
+* The full clock generator has about 670 devices; bench_ring has 36 and each channel's drivers
+* about 55. benches/blocks/cmp_offset_full.sp checks the stand-in against the full generator.
+*
+* bench_ring: clk2g rc_run, the ring's shared lines gck ckn cm run, phases p0 to p3, the word
+* clock dclk, vdd vss
+.subckt bench_ring clk2g rc_run gck ckn cm run p0 p1 p2 p3 dclk vdd vss
+
+* CLOCK GATE (product cell)
+xgate clk2g rc_run sync cmb gck ckn stop open vdd vss jw_clkgate
+
+* RELEASE SEQUENCE AND RING (XSPICE)
+* A thermometer of gck edges, cleared while the gate is closed: t3 ends the common-mode track,
+* t20 is sync. The ring is one-hot once sync is high: stage 0 is set while halted, and its input
+* refills the ring when stages 0 to 2 are all low, as in jw_ringctl.
+aadc [gck open] [dgck dopen] ring_adc
+aopenb dopen dclr ring_inv
+a1 one dgck dnull dclr t1 t1b ring_dff
+a2 t1 dgck dnull dclr t2 t2b ring_dff
+a3 t2 dgck dnull dclr t3 t3b ring_cmdff
+a4 t3 dgck dnull dclr t4 t4b ring_dff
+a5 t4 dgck dnull dclr t5 t5b ring_dff
+a6 t5 dgck dnull dclr t6 t6b ring_dff
+a7 t6 dgck dnull dclr t7 t7b ring_dff
+a8 t7 dgck dnull dclr t8 t8b ring_dff
+a9 t8 dgck dnull dclr t9 t9b ring_dff
+a10 t9 dgck dnull dclr t10 t10b ring_dff
+a11 t10 dgck dnull dclr t11 t11b ring_dff
+a12 t11 dgck dnull dclr t12 t12b ring_dff
+a13 t12 dgck dnull dclr t13 t13b ring_dff
+a14 t13 dgck dnull dclr t14 t14b ring_dff
+a15 t14 dgck dnull dclr t15 t15b ring_dff
+a16 t15 dgck dnull dclr t16 t16b ring_dff
+a17 t16 dgck dnull dclr t17 t17b ring_dff
+a18 t17 dgck dnull dclr t18 t18b ring_dff
+a19 t18 dgck dnull dclr t19 t19b ring_dff
+a20 t19 dgck dnull dclr dsync dsyncb ring_syncdff
+aone dopen one ring_buf
+anull dnull ring_zero
+acm [dopen t3b] dcm ring_and
+acmb dcm dcmb ring_inv
+arun dsync drun ring_rundelay
+ahalt drun dhalt ring_inv
+ad0a [q0 q1 q2] dany ring_or
+ad0 [dany dsync] d0 ring_nand
+ad1 [q0 dsync] d1 ring_and
+ar0 d0 dgck dhalt dnull q0 q0b ring_ringdff
+ar1 d1 dgck dnull dhalt q1 q1b ring_ringdff
+ar2 q1 dgck dnull dhalt q2 q2b ring_ringdff
+ar3 q2 dgck dnull dhalt q3 q3b ring_ringdff
+* word clock: high in slots 2 and 3 once the ring runs, about 90 ps after the ring's edge (jw_dclk)
+aword0 [q1 q2] dd ring_or
+aword dd dgck dnull dhalt dw dwb ring_ringdff
+adclk [dw drun] ddclk ring_wordand
+adac [dsync dcm dcmb drun q0 q1 q2 q3 ddclk] [sync cm cmb run p0 p1 p2 p3 dclk] ring_dac
+
+.model ring_adc adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 1p fall_delay = 1p)
+.model ring_dac dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd/2} input_load = 1f t_rise = 40p t_fall = 40p)
+.model ring_dff d_dff(clk_delay = 1p set_delay = 1p reset_delay = 1p rise_delay = 1p fall_delay = 1p)
+.model ring_cmdff d_dff(clk_delay = 1p set_delay = 1p reset_delay = 1p rise_delay = 250p fall_delay = 250p)
+.model ring_syncdff d_dff(clk_delay = 1p set_delay = 1p reset_delay = 1p rise_delay = 100p fall_delay = 100p)
+.model ring_ringdff d_dff(clk_delay = 1p set_delay = 1p reset_delay = 1p rise_delay = 200p fall_delay = 170p)
+.model ring_rundelay d_buffer(rise_delay = 130p fall_delay = 130p)
+.model ring_buf d_buffer(rise_delay = 1p fall_delay = 1p)
+.model ring_zero d_pulldown(load = 1f)
+.model ring_inv d_inverter(rise_delay = 1p fall_delay = 1p)
+.model ring_and d_and(rise_delay = 1p fall_delay = 1p)
+.model ring_or d_or(rise_delay = 1p fall_delay = 1p)
+.model ring_nand d_nand(rise_delay = 1p fall_delay = 1p)
+.model ring_wordand d_and(rise_delay = 90p fall_delay = 90p)
+
+.ends bench_ring
+
+* ch0_clock: channel 0's drivers alone, with the other channels' loads on the shared lines
+* ports: clk2g rc_run, channel 0's trk trkb eq az azb lclk, dclk, vdd vss
+.subckt ch0_clock clk2g rc_run trk trkb eq az azb lclk dclk vdd vss
+xring clk2g rc_run gck ckn cm run p0 p1 p2 p3 dclk vdd vss bench_ring
+xpulse0 p0 ckn cm trk trkb vdd vss jw_pulse
+xlclk0 p2 run lclk vdd vss jw_and
+xazeq0 p3 gck run az azb eq vdd vss jw_azeq
+* the ring's sixteen flip-flop clocks and the three other channels' pulse, latch-clock and
+* auto-zero gates on the shared lines
+cgck gck vss 150f
+cckn ckn vss 80f
+ccm cm vss 15f
+crun run vss 40f
+.ends ch0_clock
+
+* quad_clock: the four channels' drivers, wired as in jw_clkgen
+* ports as jw_clkgen's
+.subckt quad_clock clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3
++ az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vdd vss
+xring clk2g rc_run gck ckn cm run p0 p1 p2 p3 dclk vdd vss bench_ring
+xpulse0 p0 ckn cm trk0 trkb0 vdd vss jw_pulse
+xpulse1 p1 ckn cm trk1 trkb1 vdd vss jw_pulse
+xpulse2 p2 ckn cm trk2 trkb2 vdd vss jw_pulse
+xpulse3 p3 ckn cm trk3 trkb3 vdd vss jw_pulse
+xlclk0 p2 run lclk0 vdd vss jw_and
+xlclk1 p3 run lclk1 vdd vss jw_and
+xlclk2 p0 run lclk2 vdd vss jw_and
+xlclk3 p1 run lclk3 vdd vss jw_and
+xazeq0 p3 gck run az0 azb0 eq0 vdd vss jw_azeq
+xazeq1 p0 gck run az1 azb1 eq1 vdd vss jw_azeq
+xazeq2 p1 gck run az2 azb2 eq2 vdd vss jw_azeq
+xazeq3 p2 gck run az3 azb3 eq3 vdd vss jw_azeq
+* the ring's sixteen flip-flop clocks on gck
+cgck gck vss 120f
+.ends quad_clock
