@@ -49,9 +49,9 @@ xbip inp trk botp vss sg13_lv_nmos w=6u l=0.13u ng=2
 xbin inn trk botn vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * CONNECT SWITCHES
-* 12u lifts the gate within about 60 ps of trkb falling at ss_cold
-xcnp gatep conp topp topp sg13_lv_pmos w=12u l=0.13u ng=6
-xcnn gaten conn topn topn sg13_lv_pmos w=12u l=0.13u ng=6
+* 8u lifts the gate within about 100 ps of trkb falling at ss_cold
+xcnp gatep conp topp topp sg13_lv_pmos w=8u l=0.13u ng=4
+xcnn gaten conn topn topn sg13_lv_pmos w=8u l=0.13u ng=4
 
 * CONNECT SWITCH GATE DRIVE
 * The gate is held at the input while tracking, so the connect switch sees VSG of about vdda.
