@@ -73,7 +73,7 @@ bhn3 0 xdut.xch3.hn i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v
 
 .control
 save clk2g dclk ready en dout0 dout1 dout2 dout3 xdut.trk0 xdut.trk1 xdut.trk2 xdut.trk3 xdut.xch0.hp xdut.xch0.hn xdut.xch1.hp xdut.xch1.hn xdut.xch2.hp xdut.xch2.hn xdut.xch3.hp xdut.xch3.hn
-tran 10p 150n
+tran 20p 150n
 let trk0 = v(xdut.trk0)
 let trk1 = v(xdut.trk1)
 let trk2 = v(xdut.trk2)
