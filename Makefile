@@ -28,7 +28,7 @@ BLOCKS := th_block th_ped sf_block cmp_block bias_block clkgen_block clkgen_pd c
 blocks:
 	for bench in $(BLOCKS); do $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) --out build/blocks/$$bench || exit 1; done
 
-MC_COMMAND := $(SIGNOFF) sim benches/mc/macro_mc.toml macro wake --samples 8 --out build/mc
+MC_COMMAND := $(SIGNOFF) sim benches/mc/macro_mc.toml macro wake --corner tt,ss_cold --samples 8 --out build/mc
 
 # a sample that misses is recorded too, so the sign-off's verdict does not stop the record
 macro-mc: build

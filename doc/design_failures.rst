@@ -152,6 +152,10 @@ schematic, at the corner and bench named.
   ff_hot, CM 0.22 V (R15). The gate pre-charge diodes feed the pull-down's middle node now, the
   bottom-plate reset is 8u and the NMOS from vdda on conp is gone; th_stress is 1.22 to 1.27 V at
   tt and ss_cold.
+- **Macro runs past their time-out.** With fourteen runs on eight cores, every macro run (10 and
+  20 ps steps alike) passed the bench's 45-minute time-out and gave no figure. The macro and macro_3g
+  benches have 90 minutes now, for a CI machine twice as slow; the runs that judge a change are made
+  with at most one run a core.
 - **CI cost.** cmp_offset took 125 s a run with the whole clock generator, 60 runs a CI. The
   single-channel benches (cmp_offset, cmp_memory) and th_hd3 now take the channels' clocks from the
   product's clock gate and drivers with the ring in XSPICE (benches/standin_clock.sp), about 36 s a
