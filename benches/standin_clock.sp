@@ -1,17 +1,9 @@
-* Stand-in clock generator for the benches that need no wake: channel clocks from product cells
-*
-* The product's clock gate makes gck and ckn from clk2g, and each channel's own pulse, latch-clock
-* and auto-zero drivers (jw_pulse, jw_and, jw_azeq) make its trk, trkb, lclk, az, azb and eq, so
-* every edge that reaches a channel comes from the product's cells at the bench's corner. The
-* ring, its counter and its control, which only choose the slot and the release, are XSPICE
-* flip-flops clocked by that gck, with the release sequence of jw_clkgen measured at tt (th_hd3
-* deck, 2026-12-20): the common-mode track from the gate's open to the third gck edge, sync on
-* the 20th edge, run 130 ps after sync, and each ring phase 200 to 230 ps after its gck edge.
-* The full clock generator has about 670 devices; bench_ring has 36 and each channel's drivers
-* about 55. benches/blocks/cmp_offset_full.sp checks the stand-in against the full generator.
-*
-* bench_ring: clk2g rc_run, the ring's shared lines gck ckn cm run, phases p0 to p3, the word
-* clock dclk, vdd vss
+* Stand-in clock generator for the benches that need no whole macro
+* The clock gate and each channel's pulse, latch-clock and auto-zero drivers are the product's
+* cells, so every edge a channel sees is theirs. Only the ring, its counter and its control are
+* XSPICE flip-flops on gck, timed as jw_clkgen at tt: common-mode track to the third gck edge,
+* sync on the 20th, run 130 ps later, each phase 200 to 230 ps after its gck edge.
+
 .subckt bench_ring clk2g rc_run gck ckn cm run p0 p1 p2 p3 dclk vdd vss
 
 * CLOCK GATE (product cell)

@@ -47,13 +47,10 @@ xp6 azb az vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn6 azb az vss vss sg13_lv_nmos w=1u l=0.13u
 
 * EQUALISE
-* eq = p or (gck and l) or not run = nand(pb, n5, run), with n5 = nand(gck, l): the hold
-* pair stays shorted through the whole clock-high half that holds the auto-zero pulse,
-* and is released three gates after the clock's gb rises (gck, n5, eq), while trk rises
-* six after it (ckx, ck3, ck4, ckn, a, trk). n5 is a gate of its own, so that the
-* auto-zero's n4, whose pulse is only about 110 ps wide at ss_cold, carries no more load.
-* Driving eq through an OR after az put it level with the track edge, and at ss_cold
-* it ate 80 ps of the 250 ps track.
+* eq = p or (gck and l) or not run. The hold pair stays shorted over the auto-zero and is
+* released three gates after the clock's gb rises, while trk rises six after it; an OR
+* after az put eq level with trk and cut the track by 80 ps at ss_cold. n5 is separate
+* so that az's narrow n4 pulse carries no extra load.
 xp11a n5 gck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp11b n5 l vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn11a n5 gck n11 vss sg13_lv_nmos w=2u l=0.13u

@@ -19,10 +19,9 @@ xn1c a1 cm vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * TRACK DRIVERS
 * The track-and-hold takes about 110 fF on trk and 100 fF on trkb, with the bootstrap
 * charge; these keep both edges near 25 ps at ss_cold. trkb rises one stage after trk
-* falls, and b is strong to keep that lag near 30 ps. trkb's fall starts the track: the
-* hold switch's gate only lifts once trkb has released its pull-down and the bootstrap's
-* bottom plate, so its 20u NMOS and the 16u PMOS before it keep that fall close behind
-* trk's rise (with 10u and 10u it lagged 70 ps at ss_cold and left 80 ps of track).
+* falls, and b is strong to keep that lag near 30 ps. The hold switch's gate only lifts
+* once trkb has fallen, so the 28u NMOS and the 22u PMOS before it keep that fall close
+* behind trk's rise; with 10u and 10u it lagged 70 ps at ss_cold, leaving 80 ps of track.
 xp2 trk a vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
 xn2 trk a vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 xp3 b a vdd vdd sg13_lv_pmos w=22u l=0.13u ng=11

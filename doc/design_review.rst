@@ -111,3 +111,101 @@ or the design, and each is covered by a bench, a test or a pending item. Status 
        ring halted, az is also held high, which ties every latch input to vrl.
      - sleep, clkgen power-down bench
      - fixed
+
+Review of the first cut
+-----------------------
+
+A review of the landed first cut added R5 to R18. Status is that of the clean-clone CI run of 665f8d5
+named in the README (schematic, no layout drawn yet), unless a record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 26 20 14
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R5
+     - The offset storage forgot too slowly: decisions leaked into it and the wake level was half
+       stored at ready.
+     - Auto-zero moved to the clock's high half after the equalise slot, 340 to 420 ps after the
+       latch clock falls (jw_azeq), with 250 fF C_C on the latch inputs and 2 % pulse switches, so
+       each pulse stores little of the reset's kick and nothing of the decision; 6u halt switches
+       store the working level while the ring is halted.
+     - project row memory_mv (cmp_memory), oos_law, cmp_offset
+     - met: memory_mv 0.037 / 0.025 / 0.036 mV (tt / ss_cold / ff_hot); oos_law 0.50 mV at 3 sigma (attempt 2, runs/oos_law.rst)
+   * - R6
+     - cmp_offset started its hold nodes at their working level.
+     - No .ic: the bench starts from power-down, with the common-mode track and the halted auto-zero
+       of the real release sequence.
+     - cmp_offset, cmp_offset_mean
+     - met: cmp_offset sigma 1.37 / 0.92 mV, mean -0.014 / -0.015 mV (tt / ss_cold, 30 samples each)
+   * - R7
+     - After a long sleep the halted auto-zero stored the offsets at a drifted common mode.
+     - The released clock generator first tracks the input's common mode in every channel for about
+       2.5 clock cycles, then halts with az high for at least 16.6 cycles (8.3 ns) before the ring
+       starts.
+     - cmp_memory (hold nodes at 0.40 V), wake (second wake at 0.40 V), clkgen_release block bench
+     - met: wake 47.0 / 47.7 / 46.9 ns with the second wake from 0.40 V, and 47.7 ns at ss_cold on every mismatch sample recorded (runs/macro_mismatch.rst)
+   * - R8
+     - ready counted clk500 alone and could rise before the ring ran.
+     - A ring flag set by a dclk edge, synchronised into clk500 and cleared with en; ready is held
+       once set.
+     - wake with clk2g 30 ns late in one wake
+     - met: wake_ns 47.0 / 47.7 / 46.9 ns with clk2g 30 ns late in one wake
+   * - R9
+     - The wake's two clk500 phases were the same phase against clk2g.
+     - Phases that differ by a non-multiple of 0.5 ns; the release swept over one clk2g period.
+     - wake, clkgen_release block bench (24 releases a corner)
+     - met on the cells of 2026-12-19: one-hot, no runt (clkgen_release); not rerun since the equalise gate changed
+   * - R10
+     - A partial clear could freeze the sequencer with ready high.
+     - ready <= rc_run & (ready | (count_done & flag)).
+     - rtl/jw_seq.sv; the sequencer's self-checking bench is the next issue's
+     - fixed in RTL; bench pending (seq_tb)
+   * - R11
+     - The macro checker judged each channel at its own trk edge.
+     - Judged on the nominal grid, clk2g edges plus one common delay; per-channel skew printed.
+     - tests of the macro checker (a channel 60 ps late misses; both skew orders), project row macro_skew
+     - met: skew 0.06 / 0.78 / 0.05 ps (macro, tt / ss_cold / ff_hot)
+   * - R12
+     - The offset checker printed an end point that never bracketed the trip point.
+     - No value unless both decisions were seen and the end lies within the bracket (0.1 mV slack).
+     - tests of the offset checker (stuck decision, out of range, end outside the bracket)
+     - fixed
+   * - R13
+     - The wake bench's latch preset was gone before ready.
+     - Dropped; R7 and R8 carry the wake stress.
+     - wake
+     - fixed
+   * - R14
+     - sleep_ready could pass with a dead ready; th_ac lacked whole channels and wires; deck-side
+       measurements had no test.
+     - Project row ready_woke; th_ac on four whole channels with the input wires; bandwidth and
+       sleep measurements moved into tested scripts.
+     - sleep, th_ac, tests of bandwidth_check and sleep_check
+     - met: ready_woke 1.20 / 1.14 / 1.26 V (sleep); th_ac 5.84 / 5.03 / 6.22 GHz with four whole channels
+   * - R15
+     - Bootstrap stress up to 1.40 V on jw_th devices.
+     - Pre-charge diodes behind the pull-down's protection device, 8u bottom-plate reset, the vdda
+       NMOS on conp removed, connect switch kept at 8u.
+     - project rows th_stress and th_stress_cm (th_hd3, stress_check)
+     - met at the locked corners: 1.260 / 1.224 / 1.318 V worst over CM (th_hd3, tt / ss_cold / ff_hot); not met at three crossings with the 1.26 V supply (runs/crossed_corners.rst, pending)
+   * - R16
+     - Preamplifier pair near triode at fs, 1.14 V, -40 C, CM 0.22 V.
+     - Load and follower VSG cut; followers 24u at 200 uA.
+     - cmp_block at the crossings (runs/crossed_corners.rst)
+     - met: pair headroom 41 mV at fs_lv_cold, 3 mV at ff_lv_hot (cmp_block, runs/crossed_corners.rst)
+   * - R17
+     - C_C bottom plate on the floating latch input.
+     - Top plate on the latch input (jw_cmp).
+     - layout and extracted cmp_offset (next issue)
+     - fixed in the schematic; layout pending
+   * - R18
+     - CI took 310 CPU-minutes.
+     - th_hd3, cmp_offset and cmp_memory on a stand-in clock of product cells with the ring in XSPICE;
+       records only as long as their rows need; .tran 20p where it holds the figures.
+     - .ci/run prints its CPU time; README per-bench table
+     - not met: 303 CPU-minutes (README's CI table); pending as ci_budget

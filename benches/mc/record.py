@@ -32,7 +32,8 @@ def table(root, bench, title):
     runs = sorted((root / bench).glob("*_sample_*"),
                   key=lambda path: (path.name.split("_sample_")[0], int(path.name.split("_sample_")[1])))
     if not runs:
-        raise SystemExit(f"record: no mismatch runs of {bench} under {root}")
+        # written down plainly, so that a record of one bench alone says what it lacks
+        return [title, "-" * len(title), "", f"Not recorded: no mismatch run of {bench} under the run folder.", ""]
     columns = SHOWN[bench]
     lines = [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Sample"] + [f"     - {column}" for column in columns] + ["     - Result"]

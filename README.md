@@ -21,6 +21,7 @@ up.
    dout0      dout1      dout2      dout3       dclk (500 MHz word clock)
 
    clk2g  --> jw_clkgen --> trk, trkb, eq, az, lclk per channel, dclk
+              (jw_clkgate, jw_tspc ring and counter, jw_ringctl, jw_pulse, jw_and, jw_azeq, jw_dclk)
    ibias  --> jw_bias   --> vbn, vbp, vrl
    clk500, rst_n, en --> jw_seq --> bias_en, rc_run, ready
 ```
@@ -28,30 +29,73 @@ up.
 ## Results
 
 All figures below are from the schematics with estimated wire loads (no layout is drawn yet), made by
-`.ci/run` on a clean clone of commit `4625ddd` (its `signoff run signoff/jewsa.toml`, 2026-12-19).
-The sequencer runs as d_cosim in Icarus in every macro bench, so it draws no supply current.
+`.ci/run` on a clean clone of commit `665f8d5` (its `signoff run` of `signoff/jewsa.toml` and
+`signoff/jewsa_cross.toml`, 2026-12-20). The sequencer runs as d_cosim in Icarus in every macro bench,
+so it draws no supply current. cmp_offset, cmp_memory and th_hd3 take their channels' clocks from the
+product's clock gate and per-channel drivers, with the ring in XSPICE (`benches/standin_clock.sp`);
+against the whole clock generator this gave -0.054 against -0.040 mV of nominal offset at tt
+(`benches/blocks/cmp_offset_full.sp`) and -47.6 against -47.2 dBc of HD3 at ss_cold.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Track-and-hold bandwidth (th_ac) | >= 3 GHz | 6.21 | 5.27 | 6.69 | met |
-| Held-sample HD3, 200 mV at 1.70 GHz (th_hd3) | <= -45 dBc | -58.0 | -57.4 | -60.5 | met |
-| Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= -45 dBc | | -58.0 / -56.2 | -60.1 / -61.2 | met |
-| Offset after auto-zero, 30 samples (cmp_offset) | <= 2 mV sigma | 1.55 | 1.23 | | met |
-| Offset before auto-zero, reported (cmp_offset) | | 6.03 | 3.86 | | reported |
-| Offset law error, 30 samples (oos_law, project row) | <= 1 mV at 3 sigma | 1.50 | | | open |
+| Track-and-hold bandwidth (th_ac) | >= 3 GHz | 5.84 | 5.03 | 6.22 | met |
+| Held-sample HD3, 200 mV at 1.72 GHz (th_hd3) | <= -45 dBc | -52.2 | -51.4 | -53.9 | met |
+| Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= -45 dBc | | -49.4 / -52.6 | -53.6 / -54.4 | met |
+| Worst device voltage in jw_th, CM 0.20 V (th_hd3, project row) | <= 1.32 V | 1.258 | 1.224 | 1.316 | met |
+| Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= 1.32 V | 1.256 / 1.260 | 1.224 / 1.224 | 1.315 / 1.318 | met |
+| Offset after auto-zero, 30 samples from power-down (cmp_offset) | <= 2 mV sigma | 1.37 | 0.92 | | met |
+| Mean offset, same samples (cmp_offset, project row) | +-0.5 mV | -0.014 | -0.015 | | met |
+| Offset before auto-zero, reported (cmp_offset) | | 4.75 | 3.07 | | reported |
+| Offset law error, 30 samples (oos_law, project row) | <= 1 mV at 3 sigma | 0.50 | | | met |
+| Storage memory of the last decision and the wake level (cmp_memory, project row) | <= 0.1 mV | 0.037 | 0.025 | 0.036 | met |
 | Decisions missed, 2 GS/s, 18 mV (macro) | 0 | 0 | 0 | 0 | met |
-| Decisions judged (macro) | >= 400 | 436 | 435 | 433 | met |
-| Enable to first valid decision (wake) | <= 50 ns | 32.0 | 32.7 | 33.9 | met, open until the sequencer runs on transistors |
-| Power-down current, clocks stopped (sleep) | <= 10 uA | 0.11 | 0.02 | 4.14 | met, open until the sequencer runs on transistors |
+| Decisions judged (macro) | >= 400 | 434 | 430 | 434 | met |
+| Worst channel skew on the nominal grid (macro, project row) | <= 5 ps | 0.06 | 0.78 | 0.05 | met |
+| Enable to first valid decision, worst of two wakes (wake) | <= 50 ns | 47.0 | 47.7 | 46.9 | met, open until the sequencer runs on transistors |
+| Power-down current, clocks stopped (sleep) | <= 10 uA | 0.13 | 0.03 | 4.86 | met, open until the sequencer runs on transistors |
 | ready low through a sleep whose clocks stop 1.1 ns after en (sleep, project row) | <= 0.1 V | 0 | 0 | 0 | met |
-| Active power at 2 GS/s (macro) | <= 14 mW | 8.34 | 7.23 | 9.63 | met |
+| ready rose in the wake between the sleeps (sleep, project row) | >= 1.0 V | 1.20 | 1.14 | 1.26 | met |
+| Active power at 2 GS/s (macro) | <= 14 mW | 10.41 | 8.81 | 12.20 | met |
 | Pulses per channel cycle on every phase line (clkgen) | exactly 1 | 1 | 1 | 1 | met |
 | Stretch: decisions missed at 3 GS/s (macro_3g) | 0 | 0 | | | met |
+| Worst device voltage in jw_th at ss_hv_cold / fs_hv_hot (jewsa_cross, project row) | <= 1.32 V | | | | 1.339 / 1.328, open |
 | Model agreement, sequencer bench and flow | | | | | not built |
 
-`.ci/run` took 1188 s of wall time on 8 cores, and everything that it ran (install, build, the whole
-`signoff run` and the tests) took 138 CPU-minutes. Everything that is not met or not built yet stands in `signoff/pending`,
-which CI prints.
+The wake's worst case is the wake whose clk2g starts 30 ns after en; the other takes 34 ns. The
+first planted circuit fault (`tests/faults/cmp_halt_switch_on_pulse.patch`, the storage's halt switches
+wired to the auto-zero pulse) is caught by memory_mv. Every block's short bench was also run at eight
+crossed corners (`runs/crossed_corners.rst`); only the track-and-hold's stress rule failed there, at the
+three crossings with the 1.26 V supply. Everything that is not met or not built yet stands in
+`signoff/pending`, which CI prints.
+
+### CI cost
+
+`.ci/run` prints, after the sign-off, each configuration's runs and minutes (`benches/cpu_table.py`,
+from the run folders that signoff leaves; one thread a run, so a run's time is its CPU time while it
+has a core), and at its end the CPU time of everything it ran. The run of `665f8d5` on 8 cores, which
+shared the machine with a mismatch record at low priority:
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| macro | 3 | 111.9 |
+| wake | 3 | 38.4 |
+| cmp_offset | 60 | 36.1 |
+| sleep | 3 | 32.9 |
+| macro_3g | 1 | 31.0 |
+| th_hd3 | 9 | 25.1 |
+| clkgen | 3 | 15.7 |
+| th_hd3 (jewsa_cross) | 2 | 5.0 |
+| cmp_memory | 3 | 4.3 |
+| th_ac | 3 | 2.8 |
+| all | 90 | 303.2 |
+
+Everything `.ci/run` ran took 303 CPU-minutes and 3169 s of wall time. That is three times the review's
+budget of 100 CPU-minutes (R18), which stands in `signoff/pending` as `ci_budget`. cmp_offset (75
+CPU-minutes before) and th_hd3 (63) were cut by the stand-in clock and by starting th_hd3 biased
+without the sequencer; wake and sleep step at 20 ps, which gave the same figures as 10 ps (wake at tt
+47.038 ns both). The whole macro's three corners are more than a third of the rest; 20 ps steps gave
+it the same figures and no saving, because its clock edges set the step. Two thirds of the macro's
+devices are the clock generator's, sixteen of them 24-device flip-flops.
 
 ## Commands
 
@@ -65,7 +109,12 @@ The tests (pytest on the checkers that the benches use):
     make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` installs what CI needs, builds, runs `signoff run`
-on every configuration in `signoff/`, runs the tests and prints `signoff/pending` and its wall time.
+on every configuration in `signoff/`, prints each configuration's CPU table, runs the tests and prints
+`signoff/pending`, its wall time and its CPU time.
+
+Records outside CI: `make macro-mc` runs the macro and the wake with 8 fixed-seed mismatch samples at
+tt and ss_cold and writes `runs/macro_mismatch.rst`; `signoff sim benches/blocks/crossed.toml BENCH
+--corner CROSSING` runs a block's bench at a crossed corner (`runs/crossed_corners.rst`).
 
 ## Tools
 
@@ -82,8 +131,9 @@ on every configuration in `signoff/`, runs the tests and prints `signoff/pending
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE block a file; leaves are listed in `signoff/jewsa.toml`, parents (`jw_clkgen`, `jw_channel`, `jewsa`) are included by the decks |
-| `benches/` | the sign-off decks, their checkers (`*_check.py`, `rawfile.py`), the d_cosim wrapper, and block benches in `benches/blocks/` |
+| `benches/` | the sign-off decks, their checkers (`*_check.py`, `rawfile.py`), the d_cosim wrapper, the stand-in clock of the single-channel benches (`standin_clock.sp`), the CPU table (`cpu_table.py`), block benches and the crossed-corner configuration in `benches/blocks/`, the mismatch record in `benches/mc/` |
 | `rtl/` | the sequencer |
-| `signoff/` | the configuration, the locked limits and `pending` |
+| `signoff/` | the configuration (`jewsa.toml`), the crossed-corner rows (`jewsa_cross.toml`), the locked limits and `pending` |
+| `runs/` | records made outside CI: the offset law's attempts, the crossed corners, the mismatch runs of the macro and wake |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` |
 | `doc/` | design review, design failures |
