@@ -33,8 +33,9 @@ All figures below are from the schematics with estimated wire loads (no layout i
 `signoff/jewsa_cross.toml`, 2026-12-20). The sequencer runs as d_cosim in Icarus in every macro bench,
 so it draws no supply current. cmp_offset, cmp_memory and th_hd3 take their channels' clocks from the
 product's clock gate and per-channel drivers, with the ring in XSPICE (`benches/standin_clock.sp`);
-against the whole clock generator this gave -0.054 against -0.040 mV of nominal offset at tt
-(`benches/blocks/cmp_offset_full.sp`) and -47.6 against -47.2 dBc of HD3 at ss_cold.
+against the whole clock generator this gave -0.042 against -0.091 mV of nominal offset at tt with
+these cells (`benches/blocks/cmp_offset_full.sp`, 2026-12-20), and -47.6 against -47.2 dBc of HD3 at
+ss_cold on the earlier cells with 150 uA followers.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
