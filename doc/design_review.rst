@@ -148,7 +148,7 @@ named in the README (schematic, no layout drawn yet), unless a record is named.
        2.5 clock cycles, then halts with az high for at least 16.6 cycles (8.3 ns) before the ring
        starts.
      - cmp_memory (hold nodes at 0.40 V), wake (second wake at 0.40 V), clkgen_release block bench
-     - met: wake 47.0 / 47.7 / 46.9 ns with the second wake from 0.40 V, and 47.7 ns at ss_cold on every mismatch sample recorded (runs/macro_mismatch.rst)
+     - met: wake 47.0 / 47.7 / 46.9 ns with the second wake from 0.40 V; 47.03 to 47.05 ns at tt and 47.72 to 47.75 ns at ss_cold on 8 mismatch samples each (runs/macro_mismatch.rst)
    * - R8
      - ready counted clk500 alone and could rise before the ring ran.
      - A ring flag set by a dclk edge, synchronised into clk500 and cleared with en; ready is held

@@ -8,7 +8,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 SHOWN = {"macro": ["misses", "judged", "skew_ps", "fit_delay_ps", "power_mw"],
-         "wake": ["wake0_ns", "wake1_ns", "wake2_ns", "wake_ns"]}
+         "wake": ["wake0_ns", "wake1_ns", "wake_ns"]}
 
 
 def figures(folder):
@@ -51,12 +51,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="the --out folder of the signoff sim run")
     parser.add_argument("--command", required=True, help="the command that made the runs, for the record")
+    parser.add_argument("--note", default="", help="a paragraph on how the runs were made, for the record")
     arguments = parser.parse_args(argv)
     root = Path(arguments.folder) / "spec"
     text = ["Macro and wake with mismatch", "============================", "",
             "Each row is one fixed-seed mismatch sample of the schematic, written by benches/mc/record.py from",
             f"the runs of ``{arguments.command}``. A figure shown as none was not printed, and the result",
             "column gives the checker's reason.", ""]
+    if arguments.note:
+        text += [arguments.note, ""]
     text += table(root, "macro", "Macro at 2 GS/s")
     text += table(root, "wake", "Wake")
     sys.stdout.write("\n".join(text))
