@@ -152,6 +152,13 @@ schematic, at the corner and bench named.
   ff_hot, CM 0.22 V (R15). The gate pre-charge diodes feed the pull-down's middle node now, the
   bottom-plate reset is 8u and the NMOS from vdda on conp is gone; th_stress is 1.22 to 1.27 V at
   tt and ss_cold.
+- **Connect switch made wider.** A 12u connect switch was tried for a faster gate lift. It gave no
+  HD3 gain at ss_cold and raised the track switch's gate-drain voltage to 1.33 V at ff_hot, so it is
+  back at 8u (1.318 V).
+- **trkb above the supply at the 1.26 V crossings.** trkb's driver kicks trkb about 75 mV above vdd as
+  trk rises, and the kick capacitor carries trkb's rise onto conp after trk has fallen. At 1.26 V that
+  is 1.326 to 1.339 V on xrbp, xcdp and xcdn against the 1.32 V rule (runs/crossed_corners.rst). Three
+  sizings of the trkb stage did not mend it; it stands open in signoff/pending.
 - **Macro runs past their time-out.** With fourteen runs on eight cores, every macro run (10 and
   20 ps steps alike) passed the bench's 45-minute time-out and gave no figure. The macro and macro_3g
   benches have 90 minutes now, for a CI machine twice as slow; the runs that judge a change are made
