@@ -2,6 +2,13 @@
 .include ../cells/jw_clkgen.sp
 .include ../cells/jw_channel.sp
 .option klu
+* The truncation-error control's charge floor (chgtol, 10 fC by default) sat above most of the
+* small gate charges of the clock generator and rejected a fifth of the time points. At 100 fC
+* the first 100 ns of the macro at tt took a third fewer solver iterations, and against a run at
+* reltol=1e-4 its held samples lay within 0.11 mV (0.06 mV at the default) and its clock edges
+* within 0.8 ps, with the same decisions wherever the input was above 0.1 mV. Benches that judge
+* fractions of a millivolt (th_hd3, cmp_offset, cmp_memory) keep the default.
+.option chgtol=1e-13
 
 .param cm = 0.2
 .param tslot = 500p
@@ -23,17 +30,29 @@ vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
 rc2g c2g clk2g 50
 
 * CONTROL
-* bias on from the start, ring released after eight clock cycles, through kit inverters
+* bias on from the start, the clock opened at trun, through kit inverters
 vctl ctl 0 pwl(0 0 {trun} 0 {trun+30p} {vdd})
 xc1p ctlb ctl vddc vddc sg13_lv_pmos w=1u l=0.13u
 xc1n ctlb ctl 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xc2p rc_run ctlb vddc vddc sg13_lv_pmos w=2u l=0.13u
 xc2n rc_run ctlb 0 0 sg13_lv_nmos w=1u l=0.13u
+* the sequencer's track and release as jw_seq times them: cm_trk for one clk500 cycle from
+* rc_run, ring_go four cycles after the track's end
+vcmt cmt 0 pwl(0 0 {trun} 0 {trun+30p} {vdd} {trun+2n} {vdd} {trun+2n+30p} 0)
+xc3p cmtb cmt vddc vddc sg13_lv_pmos w=1u l=0.13u
+xc3n cmtb cmt 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xc4p cm_trk cmtb vddc vddc sg13_lv_pmos w=1u l=0.13u
+xc4n cm_trk cmtb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+vgo go 0 pwl(0 0 {trun+10n} 0 {trun+10n+30p} {vdd})
+xc5p gob go vddc vddc sg13_lv_pmos w=1u l=0.13u
+xc5n gob go 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xc6p ring_go gob vddc vddc sg13_lv_pmos w=1u l=0.13u
+xc6n ring_go gob 0 0 sg13_lv_nmos w=0.5u l=0.13u
 iref 0 ibias 50u
 xbias ibias vddc vbn vbp vrl vdda 0 jw_bias
 
 * CLOCK GENERATOR AND CHANNELS
-xclk clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
+xclk clk2g rc_run cm_trk ring_go trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
 + azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
 xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
 xch1 inp inn trk1 trkb1 eq1 az1 azb1 lclk1 vbn vbp vrl dout1 vdda 0 jw_channel

@@ -52,7 +52,7 @@ iref 0 ibias pwl(0 0 {ten} 0 {ten+100p} 50u)
 
 * SEQUENCER, BIAS, CHANNEL 0 AND ITS CLOCKS
 * channel 0's own drivers and the product's clock gate, with the ring in XSPICE (standin_clock.sp)
-xseq clk500 rst_n en dclk bias_en rc_run ready vddc 0 jw_seq
+xseq clk500 rst_n en dclk bias_en rc_run cm_trk ring_go ready vddc 0 jw_seq
 xbias ibias bias_en vbn vbp vrl vdda 0 jw_bias
 xclk clk2g rc_run trk0 trkb0 eq0 az0 azb0 lclk0 dclk vddc 0 ch0_clock
 xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel

@@ -6,7 +6,7 @@
 .param cm = 0.2
 .param tslot = 500p
 .param trun = 1.1n
-.param tsearch = 12.5n
+.param tsearch = 13.5n
 .param first = 6m
 .param ttrk = 250p
 
@@ -61,7 +61,7 @@ cld dclk 0 20f
 
 .control
 save vd inp inn trk0 lclk0 az0 eq0 dout0 xch0.hp xch0.hn xch0.xcmp.xp xch0.xcmp.xn xch0.xcmp.ap xch0.xcmp.an
-tran 10p 33n
+tran 10p 34n
 let hp = v(xch0.hp)
 let hn = v(xch0.hn)
 let xp = v(xch0.xcmp.xp)

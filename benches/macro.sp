@@ -4,6 +4,13 @@
 .include ../cells/jewsa.sp
 .include cosim/jw_seq.sp
 .option klu
+* The truncation-error control's charge floor (chgtol, 10 fC by default) sat above most of the
+* small gate charges of the clock generator and rejected a fifth of the time points. At 100 fC
+* the first 100 ns of the macro at tt took a third fewer solver iterations, and against a run at
+* reltol=1e-4 its held samples lay within 0.11 mV (0.06 mV at the default) and its clock edges
+* within 0.8 ps, with the same decisions wherever the input was above 0.1 mV. Benches that judge
+* fractions of a millivolt (th_hd3, cmp_offset, cmp_memory) keep the default.
+.option chgtol=1e-13
 
 .param fin = 1699218750
 .param ain = 0.018
@@ -47,9 +54,10 @@ clr ready 0 20f
 
 .control
 save vdda clk2g dclk ready dout0 dout1 dout2 dout3 vdda#branch vddc#branch xdut.trk0 xdut.trk1 xdut.trk2 xdut.trk3 xdut.xch0.hp xdut.xch0.hn xdut.xch1.hp xdut.xch1.hn xdut.xch2.hp xdut.xch2.hn xdut.xch3.hp xdut.xch3.hn
-tran 10p 293n
-meas tran ia avg i(vdda) from=45n to=293n
-meas tran ic avg i(vddc) from=45n to=293n
+* ready rises about 37 ns in at tt; 299 ns leave at least 512 decisions after it at every corner
+tran 10p 299n
+meas tran ia avg i(vdda) from=45n to=299n
+meas tran ic avg i(vddc) from=45n to=299n
 let power_mw = -(ia + ic) * v(vdda)[0] * 1e3
 print power_mw
 let trk0 = v(xdut.trk0)

@@ -62,7 +62,8 @@ class Result:
 
 
 def sampling_edges(waves, vdd):
-    """Per channel, the falls of its trk line and the clk2g rising edge before each: the nominal instants."""
+    """Per channel, the falls of its trk line while clk2g runs and the clk2g rising edge before each:
+    the nominal instants."""
     time = waves["time"]
     level = vdd / 2
     clock_edges = rawfile.crossings(time, rawfile.signal(waves, "clk2g"), level)
@@ -74,9 +75,11 @@ def sampling_edges(waves, vdd):
         falls = rawfile.crossings(time, rawfile.signal(waves, f"trk{channel}"), level, rising=False)
         falls = falls[falls > clock_edges[0]]
         edges = clock_edges[np.searchsorted(clock_edges, falls) - 1]
-        if np.any(falls - edges > slot):
-            raise CheckError(f"trk{channel} falls {(falls - edges).max() * 1e12:.0f} ps after its clk2g edge")
-        found.append((falls, edges))
+        # While clk2g runs, every fall lies within a slot of the edge before it. A fall further on
+        # comes while clk2g is stopped: it ends the common-mode track of a wake whose clock has not
+        # started, which needs no clock, and it samples nothing.
+        running = falls - edges <= slot
+        found.append((falls[running], edges[running]))
     return found
 
 

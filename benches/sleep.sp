@@ -4,6 +4,13 @@
 .include ../cells/jewsa.sp
 .include cosim/jw_seq.sp
 .option klu
+* The truncation-error control's charge floor (chgtol, 10 fC by default) sat above most of the
+* small gate charges of the clock generator and rejected a fifth of the time points. At 100 fC
+* the first 100 ns of the macro at tt took a third fewer solver iterations, and against a run at
+* reltol=1e-4 its held samples lay within 0.11 mV (0.06 mV at the default) and its clock edges
+* within 0.8 ps, with the same decisions wherever the input was above 0.1 mV. Benches that judge
+* fractions of a millivolt (th_hd3, cmp_offset, cmp_memory) keep the default.
+.option chgtol=1e-13
 
 .param ain = 0.018
 .param cm = 0.2

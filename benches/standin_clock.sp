@@ -1,8 +1,10 @@
 * Stand-in clock generator for the benches that need no whole macro
 * The clock gate and each channel's pulse, latch-clock and auto-zero drivers are the product's
 * cells, so every edge a channel sees is theirs. Only the ring, its counter and its control are
-* XSPICE flip-flops on gck, timed as jw_clkgen at tt: common-mode track to the third gck edge,
-* sync on the 20th, run 130 ps later, each phase 200 to 230 ps after its gck edge.
+* XSPICE flip-flops on gck, timed as jw_clkgen at tt with the sequencer's cm_trk and ring_go
+* from rc_run's clk500 edge: common-mode track to the fourth gck edge (one clk500 cycle), sync on
+* the 22nd (ring_go 8 ns after the track's end, then two synchroniser edges), run 130 ps later,
+* each phase 200 to 230 ps after its gck edge.
 
 .subckt bench_ring clk2g rc_run gck ckn cm run p0 p1 p2 p3 dclk vdd vss
 
@@ -10,15 +12,15 @@
 xgate clk2g rc_run sync cmb gck ckn stop open vdd vss jw_clkgate
 
 * RELEASE SEQUENCE AND RING (XSPICE)
-* A thermometer of gck edges, cleared while the gate is closed: t3 ends the common-mode track,
-* t20 is sync. The ring is one-hot once sync is high: stage 0 is set while halted, and its input
+* A thermometer of gck edges, cleared while the gate is closed: t4 ends the common-mode track,
+* t22 is sync. The ring is one-hot once sync is high: stage 0 is set while halted, and its input
 * refills the ring when stages 0 to 2 are all low, as in jw_ringctl.
 aadc [gck open] [dgck dopen] ring_adc
 aopenb dopen dclr ring_inv
 a1 one dgck dnull dclr t1 t1b ring_dff
 a2 t1 dgck dnull dclr t2 t2b ring_dff
-a3 t2 dgck dnull dclr t3 t3b ring_cmdff
-a4 t3 dgck dnull dclr t4 t4b ring_dff
+a3 t2 dgck dnull dclr t3 t3b ring_dff
+a4 t3 dgck dnull dclr t4 t4b ring_cmdff
 a5 t4 dgck dnull dclr t5 t5b ring_dff
 a6 t5 dgck dnull dclr t6 t6b ring_dff
 a7 t6 dgck dnull dclr t7 t7b ring_dff
@@ -34,10 +36,12 @@ a16 t15 dgck dnull dclr t16 t16b ring_dff
 a17 t16 dgck dnull dclr t17 t17b ring_dff
 a18 t17 dgck dnull dclr t18 t18b ring_dff
 a19 t18 dgck dnull dclr t19 t19b ring_dff
-a20 t19 dgck dnull dclr dsync dsyncb ring_syncdff
+a20 t19 dgck dnull dclr t20 t20b ring_dff
+a21 t20 dgck dnull dclr t21 t21b ring_dff
+a22 t21 dgck dnull dclr dsync dsyncb ring_syncdff
 aone dopen one ring_buf
 anull dnull ring_zero
-acm [dopen t3b] dcm ring_and
+acm [dopen t4b] dcm ring_and
 acmb dcm dcmb ring_inv
 arun dsync drun ring_rundelay
 ahalt drun dhalt ring_inv
@@ -78,9 +82,9 @@ xring clk2g rc_run gck ckn cm run p0 p1 p2 p3 dclk vdd vss bench_ring
 xpulse0 p0 ckn cm trk trkb vdd vss jw_pulse
 xlclk0 p2 run lclk vdd vss jw_and
 xazeq0 p3 gck run az azb eq vdd vss jw_azeq
-* the ring's sixteen flip-flop clocks and the three other channels' pulse, latch-clock and
-* auto-zero gates on the shared lines
-cgck gck vss 150f
+* the seven flip-flop clocks on gck (ring, word clock, synchroniser) and the three other
+* channels' pulse, latch-clock and auto-zero gates on the shared lines
+cgck gck vss 105f
 cckn ckn vss 80f
 ccm cm vss 15f
 crun run vss 40f
@@ -103,6 +107,6 @@ xazeq0 p3 gck run az0 azb0 eq0 vdd vss jw_azeq
 xazeq1 p0 gck run az1 azb1 eq1 vdd vss jw_azeq
 xazeq2 p1 gck run az2 azb2 eq2 vdd vss jw_azeq
 xazeq3 p2 gck run az3 azb3 eq3 vdd vss jw_azeq
-* the ring's sixteen flip-flop clocks on gck
-cgck gck vss 120f
+* the seven flip-flop clocks on gck (ring, word clock, synchroniser)
+cgck gck vss 75f
 .ends quad_clock

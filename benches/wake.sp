@@ -4,19 +4,26 @@
 .include ../cells/jewsa.sp
 .include cosim/jw_seq.sp
 .option klu
+* The truncation-error control's charge floor (chgtol, 10 fC by default) sat above most of the
+* small gate charges of the clock generator and rejected a fifth of the time points. At 100 fC
+* the first 100 ns of the macro at tt took a third fewer solver iterations, and against a run at
+* reltol=1e-4 its held samples lay within 0.11 mV (0.06 mV at the default) and its clock edges
+* within 0.8 ps, with the same decisions wherever the input was above 0.1 mV. Benches that judge
+* fractions of a millivolt (th_hd3, cmp_offset, cmp_memory) keep the default.
+.option chgtol=1e-13
 
 .param fin = 1699218750
 .param ain = 0.018
 .param cm = 0.2
 .param tslot = 500p
 .param ten1 = 2n
-.param toff = 62n
-.param tstop = 63.4n
-.param tstart500 = 80.5n
-.param ten2 = 82n
-.param tstart2g = 111.9n
-.param tpull1 = 66n
-.param tpull2 = 81n
+.param toff = 56n
+.param tstop = 57.4n
+.param tstart500 = 74.5n
+.param ten2 = 76n
+.param tstart2g = 105.9n
+.param tpull1 = 60n
+.param tpull2 = 75n
 .param gpull = 50u
 
 * SUPPLIES
@@ -73,7 +80,7 @@ bhn3 0 xdut.xch3.hn i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v
 
 .control
 save clk2g dclk ready en dout0 dout1 dout2 dout3 xdut.trk0 xdut.trk1 xdut.trk2 xdut.trk3 xdut.xch0.hp xdut.xch0.hn xdut.xch1.hp xdut.xch1.hn xdut.xch2.hp xdut.xch2.hn xdut.xch3.hp xdut.xch3.hn
-tran 20p 150n
+tran 20p 140n
 let trk0 = v(xdut.trk0)
 let trk1 = v(xdut.trk1)
 let trk2 = v(xdut.trk2)
@@ -89,7 +96,7 @@ let hn3 = v(xdut.xch3.hn)
 let lo = 1
 let hi = 0
 foreach node xch0.hp xch0.hn xch1.hp xch1.hn xch2.hp xch2.hn xch3.hp xch3.hn
-  meas tran vx find v(xdut.{$node}) at=82n
+  meas tran vx find v(xdut.{$node}) at=76n
   let lo = min(lo, vx)
   let hi = max(hi, vx)
 end

@@ -1,11 +1,11 @@
 .subckt jewsa inp inn clk2g clk500 rst_n en ibias dout0 dout1 dout2 dout3 dclk ready vdda vddc vss
 
 * SEQUENCER
-xseq clk500 rst_n en dclk bias_en rc_run ready vddc vss jw_seq
+xseq clk500 rst_n en dclk bias_en rc_run cm_trk ring_go ready vddc vss jw_seq
 
 * BIAS AND CLOCKS
 xbias ibias bias_en vbn vbp vrl vdda vss jw_bias
-xclk clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
+xclk clk2g rc_run cm_trk ring_go trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
 + azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc vss jw_clkgen
 
 * CHANNELS

@@ -1,36 +1,22 @@
-.subckt jw_clkgen clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3
+.subckt jw_clkgen clk2g rc_run cm_trk ring_go trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3
 + az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc vss
 
 * CLOCK GATE
 xgate clk2g rc_run sync cmb gck ckn stop open vddc vss jw_clkgate
 
-* RELEASE DIVIDER
-* Johnson counter on the gated clock, cleared by rc_run low. div_k rises at gck
-* edges k, k+8, k+16, and a shift of one edge keeps it in its valid sequence, so a
-* short first clock pulse only delays the release by one edge. It keeps running
-* with the ring: a clock stopped from gb came too late for div2's first setup at
-* ss_cold.
-xdiv1 div4b div4 gck stop vddc div1 div1b div1d vddc vss jw_tspc
-xdiv2 div1 div1b gck stop vddc div2 div2b div2d vddc vss jw_tspc
-xdiv3 div2 div2b gck stop vddc div3 div3b div3d vddc vss jw_tspc
-xdiv4 div3 div3b gck stop vddc div4 div4b div4d vddc vss jw_tspc
-
-* RELEASE STEPS
-* step1 rises once div3 has ended the common-mode track and keeps it ended. step2
-* and step3 rise with div2 at gck edges 10 and 18, and the two synchroniser stages
-* start the ring at edge 20, so trk is low with eq and az high for more than 16
-* cycles.
-xstep1 vddc vss div3d stop vddc step1 step1b step1d vddc vss jw_tspc
-xstep2 step1 step1b div2d stop vddc step2 step2b step2d vddc vss jw_tspc
-xstep3 step2 step2b div2d stop vddc step3 step3b step3d vddc vss jw_tspc
-
 * RELEASE
-* step3 moves two clock-to-Q delays and a buffer after a gck edge, so the first
-* stage may take it one edge late at a slow corner; the second stage hands a
-* settled level on
-xsync1 step3 step3b gck stop vddc s1 s1b s1d vddc vss jw_tspc
+* The sequencer times the wake on clk500: cm_trk holds every channel in track for one
+* cycle, so the hold pairs take the input's common mode, and ring_go follows four cycles
+* (8 ns) of halted auto-zero later. ring_go is asynchronous to gck, so two stages on gck
+* take it: the first may meet it at an edge and need the rest of the cycle to settle, the
+* second hands a settled level on. The first ring edge comes two to three gck edges after
+* ring_go, and the auto-zero has run its 8 ns by then even when clk2g starts late, since
+* it needs no clock.
+xgop gob ring_go vddc vddc sg13_lv_pmos w=1u l=0.13u
+xgon gob ring_go vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsync1 ring_go gob gck stop vddc s1 s1b s1d vddc vss jw_tspc
 xsync2 s1 s1b gck stop vddc sync syncb syncd vddc vss jw_tspc
-xctl q0 q1 q2 sync open div3b step1b d0 d0b d1 d1b dd ddb run halt cm cmb vddc vss jw_ringctl
+xctl q0 q1 q2 sync cm_trk d0 d0b d1 d1b dd ddb run halt cm cmb vddc vss jw_ringctl
 
 * RING COUNTER
 * stage 0 is set and the others cleared while halted
@@ -75,8 +61,6 @@ cwrun run vss 6f
 cwhalt halt vss 4f
 cwcm cm vss 8f
 cwcmb cmb vss 4f
-cwdiv2 div2d vss 4f
-cwopen open vss 3f
 cwp0 p0 vss 3f
 cwp1 p1 vss 3f
 cwp2 p2 vss 3f

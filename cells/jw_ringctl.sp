@@ -1,4 +1,4 @@
-.subckt jw_ringctl q0 q1 q2 sync open div3b step1b d0 d0b d1 d1b dd ddb run halt cm cmb vdd vss
+.subckt jw_ringctl q0 q1 q2 sync cm_trk d0 d0b d1 d1b dd ddb run halt cm cmb vdd vss
 
 * RUN AND HALT
 * halt drives four clear inputs; run drives eight level gates and a set input
@@ -43,17 +43,11 @@ xp8 dd ddb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xn8 dd ddb vss vss sg13_lv_nmos w=0.7u l=0.13u
 
 * COMMON-MODE TRACK
-* cm = open and not div3 and not step1. open is the clock gate's latched enable, so
-* the track starts before the first ring clock edge; div3 ends it two edges later,
-* and step1, which rises before div3 falls and stays high, keeps it ended. cmb
-* feeds one clock gate NAND and the cm driver (about 18 um); cm drives four pulse
-* gates (22 um).
-xp9a cmb open vdd vdd sg13_lv_pmos w=2u l=0.13u
-xp9b cmb div3b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xp9c cmb step1b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn9a cmb open n9 vss sg13_lv_nmos w=3u l=0.13u ng=2
-xn9b n9 div3b n9b vss sg13_lv_nmos w=3u l=0.13u ng=2
-xn9c n9b step1b vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+* cm follows the sequencer's cm_trk, which is high for one clk500 cycle after rc_run
+* rises and low whenever en is. cmb feeds one clock gate NAND and the cm driver (about
+* 18 um); cm drives four pulse gates (22 um).
+xp9 cmb cm_trk vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn9 cmb cm_trk vss vss sg13_lv_nmos w=1u l=0.13u
 xp10 cm cmb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xn10 cm cmb vss vss sg13_lv_nmos w=2u l=0.13u
 

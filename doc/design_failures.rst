@@ -167,3 +167,14 @@ schematic, at the corner and bench named.
   single-channel benches (cmp_offset, cmp_memory) and th_hd3 now take the channels' clocks from the
   product's clock gate and drivers with the ring in XSPICE (benches/standin_clock.sp), about 36 s a
   run; benches/blocks/cmp_offset_full.sp and th_hd3 against the whole generator check that stand-in.
+- **A track that ends with clk2g stopped taken for a sample.** Once the sequencer timed the release
+  (R19), the wake whose clk2g starts 30 ns after en ended its common-mode track with the clock
+  stopped, and the macro checker refused that trk fall as a sample 38 ns after its clk2g edge, so
+  wake gave no figure at tt. While clk2g runs every fall lies within a slot of the edge before it; a
+  fall further on samples nothing, and the checker leaves it out now (test in the wake checker's
+  tests).
+- **Power-down bench probing nodes that were gone.** The clock generator's power-down block bench still
+  listed nodes of an earlier cut (runaz, the ring control's ra to rc, the old equalise gates), and each
+  failed measure kept the value before it, so those nodes went unjudged. The list names the present
+  nodes now; the stack node between two off NMOS in the ring control floats near 1 V by design and is
+  not on it.

@@ -115,8 +115,10 @@ or the design, and each is covered by a bench, a test or a pending item. Status 
 Review of the first cut
 -----------------------
 
-A review of the landed first cut added R5 to R18. Status is that of the clean-clone CI run of 665f8d5
-named in the README (schematic, no layout drawn yet), unless a record is named.
+A review of the landed first cut added R5 to R18. R19 is the change of the clock generator's release
+that R18's CPU budget led to; its cases were worked through here, in the same way, and no separate
+reviewer read it. Status is that of the clean-clone CI run named in the README (schematic, no layout
+drawn yet), unless a record is named.
 
 .. list-table::
    :header-rows: 1
@@ -144,9 +146,9 @@ named in the README (schematic, no layout drawn yet), unless a record is named.
      - met: cmp_offset sigma 1.37 / 0.92 mV, mean -0.014 / -0.015 mV (tt / ss_cold, 30 samples each)
    * - R7
      - After a long sleep the halted auto-zero stored the offsets at a drifted common mode.
-     - The released clock generator first tracks the input's common mode in every channel for about
-       2.5 clock cycles, then halts with az high for at least 16.6 cycles (8.3 ns) before the ring
-       starts.
+     - The sequencer first holds every channel in track of the input's common mode for one clk500
+       cycle (cm_trk), then keeps the ring halted with az high for four more (8 ns) before ring_go,
+       which the clock generator synchronises to gck (R19).
      - cmp_memory (hold nodes at 0.40 V), wake (second wake at 0.40 V), clkgen_release block bench
      - met: wake 47.0 / 47.7 / 46.9 ns with the second wake from 0.40 V; 47.03 to 47.05 ns at tt and 47.72 to 47.75 ns at ss_cold on 8 mismatch samples each (runs/macro_mismatch.rst)
    * - R8
@@ -157,7 +159,8 @@ named in the README (schematic, no layout drawn yet), unless a record is named.
      - met: wake_ns 47.0 / 47.7 / 46.9 ns with clk2g 30 ns late in one wake
    * - R9
      - The wake's two clk500 phases were the same phase against clk2g.
-     - Phases that differ by a non-multiple of 0.5 ns; the release swept over one clk2g period.
+     - Phases that differ by a non-multiple of 0.5 ns; the release (now ring_go with rc_run and
+       cm_trk) swept over one clk2g period.
      - wake, clkgen_release block bench (24 releases a corner)
      - met on the cells of 2026-12-19: one-hot, no runt (clkgen_release); not rerun since the equalise gate changed
    * - R10
@@ -209,3 +212,16 @@ named in the README (schematic, no layout drawn yet), unless a record is named.
        records only as long as their rows need; .tran 20p where it holds the figures.
      - .ci/run prints its CPU time; README per-bench table
      - not met: 303 CPU-minutes (README's CI table); pending as ci_budget
+   * - R19
+     - The release counter, seven 24-device flip-flops on the 2 GHz clock, was a fifth of the
+       macro's devices and ran all the time, and it counted gck: a clk2g that starts 30 ns after en
+       restarted its 10 ns count, so that wake took 47 of the 50 ns.
+     - The sequencer, which counts clk500 anyway, times cm_trk (one cycle from rc_run) and ring_go
+       (four cycles after the track), and two stages on gck synchronise ring_go. The track and the
+       halted auto-zero need no clock, so a late clk2g waits only for the synchroniser. Cases worked
+       through: ring_go at a gck edge (the second stage has a whole cycle; clkgen_release sweeps it);
+       en falling in the track (the sequencer clears both at once and rc_run clears the stages); a
+       track that ends with clk2g stopped (the macro checker took it for a sample 38 ns late; it is
+       no sample now, with a test).
+     - wake, clkgen, macro, clkgen_release block bench, tests of the wake checker
+     - STATUS_R19

@@ -1,6 +1,8 @@
 // Wake-up sequencer of the Jewsa sampler macro.
 module jw_seq #(
     parameter int N_BIAS = 7,  // clk cycles from bias_en to rc_run
+    parameter int N_CM   = 1,  // clk cycles of common-mode track from rc_run
+    parameter int N_HALT = 4,  // clk cycles of halted auto-zero from the track's end to ring_go
     parameter int N_AZ   = 8   // clk cycles from rc_run to the earliest ready
 ) (
     input  logic clk,
@@ -9,10 +11,14 @@ module jw_seq #(
     input  logic dclk,   // the macro's word clock, which runs only once the ring does
     output logic bias_en,
     output logic rc_run,
+    output logic cm_trk,   // every channel tracks the input's common mode
+    output logic ring_go,  // the clock generator synchronises this and starts its ring
     output logic ready
 );
 
   localparam int LAST = N_BIAS + N_AZ - 1;
+  localparam int CM_END = N_BIAS + N_CM - 1;
+  localparam int GO = N_BIAS + N_CM + N_HALT - 1;
   localparam int COUNT_BITS = $clog2(LAST + 1);
 
   // en low clears everything at once, even with both clocks stopped; release is synchronous
@@ -41,6 +47,8 @@ module jw_seq #(
       sync      <= 1'b0;
       bias_en   <= 1'b0;
       rc_run    <= 1'b0;
+      cm_trk    <= 1'b0;
+      ring_go   <= 1'b0;
       ready     <= 1'b0;
       ring_sync <= 2'b00;
       count     <= '0;
@@ -51,7 +59,13 @@ module jw_seq #(
 
       if (bias_en && !count_done) count <= count + 1'b1;
 
-      if (bias_en && count == COUNT_BITS'(N_BIAS - 1)) rc_run <= 1'b1;
+      // the count passes each value once, so each of these is a single step
+      if (bias_en && count == COUNT_BITS'(N_BIAS - 1)) begin
+        rc_run <= 1'b1;
+        cm_trk <= 1'b1;
+      end
+      if (count == COUNT_BITS'(CM_END)) cm_trk <= 1'b0;
+      if (count == COUNT_BITS'(GO)) ring_go <= 1'b1;
       ready <= rc_run && (ready || (count_done && ring_sync[1]));
     end
   end

@@ -53,6 +53,19 @@ def test_ready_that_never_falls_between_wakes_is_refused():
         wake_check.check(macro.waves, TONE, 1.2, LEVEL)
 
 
+def test_a_track_that_ends_while_clk2g_is_stopped_samples_nothing():
+    # the common-mode track of a wake whose clock starts late ends with clk2g stopped
+    macro, ready = two_wakes()
+    _, times = wake_check.check(macro.waves, TONE, 1.2, LEVEL)
+    time = macro.time
+    gap = (time > 152e-9) & (time < 168e-9)
+    macro.waves["v(clk2g)"] = np.where(gap, 0.0, macro.waves["v(clk2g)"])
+    macro.waves["v(trk0)"] = np.where(gap, square(time, [156e-9], [158e-9]), macro.waves["v(trk0)"])
+    falls, _ = macro_check.sampling_edges(macro.waves, 1.2)[0]
+    assert not np.any((falls > 152e-9) & (falls < 168e-9))
+    assert wake_check.check(macro.waves, TONE, 1.2, LEVEL)[1] == pytest.approx(times, abs=1e-13)
+
+
 def test_main_from_raw_and_broken_files(tmp_path, capsys):
     macro, ready = two_wakes()
     path = write_raw(tmp_path / "wake.raw", macro.waves)

@@ -18,9 +18,21 @@ xrp1 runb runsrc vaux vaux sg13_lv_pmos w=1u l=0.13u
 xrn1 runb runsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xrp2 rc_run runb vaux vaux sg13_lv_pmos w=1u l=0.13u
 xrn2 rc_run runb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+* the sequencer's track and release as jw_seq times them: cm_trk for one clk500 cycle from
+* rc_run, ring_go four cycles after the track's end
+vcmt cmtsrc 0 pwl(0 0 2.2n 0 2.23n {vdd} 4.2n {vdd} 4.23n 0)
+xcp1 cmtb cmtsrc vaux vaux sg13_lv_pmos w=1u l=0.13u
+xcn1 cmtb cmtsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xcp2 cm_trk cmtb vaux vaux sg13_lv_pmos w=1u l=0.13u
+xcn2 cm_trk cmtb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+vgo gosrc 0 pwl(0 0 12.2n 0 12.23n {vdd})
+xgp1 gob gosrc vaux vaux sg13_lv_pmos w=1u l=0.13u
+xgn1 gob gosrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xgp2 ring_go gob vaux vaux sg13_lv_pmos w=1u l=0.13u
+xgn2 ring_go gob 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * BLOCK
-xdut clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3
+xdut clk2g rc_run cm_trk ring_go trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3
 + az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
 
 * CHANNEL LOADS

@@ -27,9 +27,21 @@ xrp1 runb runsrc vaux vaux sg13_lv_pmos w=1u l=0.13u
 xrn1 runb runsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xrp2 rc_run runb vaux vaux sg13_lv_pmos w=1u l=0.13u
 xrn2 rc_run runb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+* the sequencer's track and release as jw_seq times them: cm_trk for one clk500 cycle from
+* rc_run, ring_go four cycles after the track's end
+vcmt cmtsrc 0 pwl(0 0 1n 0 1.03n {vdd} 3n {vdd} 3.03n 0)
+xcp1 cmtb cmtsrc vaux vaux sg13_lv_pmos w=1u l=0.13u
+xcn1 cmtb cmtsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xcp2 cm_trk cmtb vaux vaux sg13_lv_pmos w=1u l=0.13u
+xcn2 cm_trk cmtb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+vgo gosrc 0 pwl(0 0 11n 0 11.03n {vdd} {tstop} {vdd} {tstop+30p} 0)
+xgp1 gob gosrc vaux vaux sg13_lv_pmos w=1u l=0.13u
+xgn1 gob gosrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xgp2 ring_go gob vaux vaux sg13_lv_pmos w=1u l=0.13u
+xgn2 ring_go gob 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * BLOCK
-xdut clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3
+xdut clk2g rc_run cm_trk ring_go trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3
 + eq0 eq1 eq2 eq3 az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
 
 * CHANNEL LOADS
@@ -64,10 +76,10 @@ cdclk dclk 0 20f
 * their operating point shows where every node settles after a long stop
 vclkh clkh 0 {vdd}
 rclkh clkh clk2gh 50
-xdch clk2gh 0 trk0h trk1h trk2h trk3h trkb0h trkb1h trkb2h trkb3h
+xdch clk2gh 0 0 0 trk0h trk1h trk2h trk3h trkb0h trkb1h trkb2h trkb3h
 + eq0h eq1h eq2h eq3h az0h az1h az2h az3h azb0h azb1h azb2h azb3h lclk0h lclk1h lclk2h lclk3h dclkh vddh 0 jw_clkgen
 rclkl clk2gl 0 50
-xdcl clk2gl 0 trk0l trk1l trk2l trk3l trkb0l trkb1l trkb2l trkb3l
+xdcl clk2gl 0 0 0 trk0l trk1l trk2l trk3l trkb0l trkb1l trkb2l trkb3l
 + eq0l eq1l eq2l eq3l az0l az1l az2l az3l azb0l azb1l azb2l azb3l lclk0l lclk1l lclk2l lclk3l dclkl vddl 0 jw_clkgen
 
 * SOLVER
@@ -126,7 +138,7 @@ foreach phase 60 190 310 440
         let errors = errors + 1
       end
     end
-    foreach node cm cmb ckn d0 d0b d1 d1b dd ddb div1 div1b div1d div2 div2b div2d div3 div3b div3d div4 div4b div4d gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run runaz s1 s1b step1 step1b step1d step2 step2b step2d step3 step3b step3d stop sync syncb wd wq wqb xctl.ra xctl.rb xctl.rc xdclk.yb xeq0.yb xeq1.yb xeq2.yb xeq3.yb xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn xdiv1.n1 xdiv1.n1b xdiv1.x xdiv1.xb xdiv1.xn xdiv2.n1 xdiv2.n1b xdiv2.x xdiv2.xb xdiv2.xn xdiv3.n1 xdiv3.n1b xdiv3.x xdiv3.xb xdiv3.xn xdiv4.n1 xdiv4.n1b xdiv4.x xdiv4.xb xdiv4.xn xstep1.n1 xstep1.n1b xstep1.x xstep1.xb xstep1.xn xstep2.n1 xstep2.n1b xstep2.x xstep2.xb xstep2.xn xstep3.n1 xstep3.n1b xstep3.x xstep3.xb xstep3.xn
+    foreach node cm cmb ckn d0 d0b d1 d1b dd ddb gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run s1 s1b stop sync syncb wd wq wqb gob xctl.d3 xctl.dd1 xdclk.yb xazeq0.lb xazeq1.lb xazeq2.lb xazeq3.lb xazeq0.n4 xazeq1.n4 xazeq2.n4 xazeq3.n4 xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn
       meas tran vx find v(xdut.{$node}) at=$&ts
       let mid = min(vx, vh - vx)
       if mid > 0.1*vh
@@ -150,7 +162,7 @@ let idch = -i(vddh)[0]*1e6
 let idcl = -i(vddl)[0]*1e6
 let dcmid = 0
 foreach inst xdch xdcl
-  foreach node cm cmb ckn d0 d0b d1 d1b dd ddb div1 div1b div1d div2 div2b div2d div3 div3b div3d div4 div4b div4d gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run runaz s1 s1b step1 step1b step1d step2 step2b step2d step3 step3b step3d stop sync syncb wd wq wqb xctl.ra xctl.rb xctl.rc xdclk.yb xeq0.yb xeq1.yb xeq2.yb xeq3.yb xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn xdiv1.n1 xdiv1.n1b xdiv1.x xdiv1.xb xdiv1.xn xdiv2.n1 xdiv2.n1b xdiv2.x xdiv2.xb xdiv2.xn xdiv3.n1 xdiv3.n1b xdiv3.x xdiv3.xb xdiv3.xn xdiv4.n1 xdiv4.n1b xdiv4.x xdiv4.xb xdiv4.xn xstep1.n1 xstep1.n1b xstep1.x xstep1.xb xstep1.xn xstep2.n1 xstep2.n1b xstep2.x xstep2.xb xstep2.xn xstep3.n1 xstep3.n1b xstep3.x xstep3.xb xstep3.xn
+  foreach node cm cmb ckn d0 d0b d1 d1b dd ddb gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run s1 s1b stop sync syncb wd wq wqb gob xctl.d3 xctl.dd1 xdclk.yb xazeq0.lb xazeq1.lb xazeq2.lb xazeq3.lb xazeq0.n4 xazeq1.n4 xazeq2.n4 xazeq3.n4 xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn
     let vx = v({$inst}.{$node})[0]
     let mid = min(vx, vh - vx)
     if mid > 0.1*vh

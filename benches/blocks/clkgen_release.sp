@@ -19,9 +19,21 @@ xrp1 runb runsrc vaux vaux sg13_lv_pmos w=1u l=0.13u
 xrn1 runb runsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xrp2 rc_run runb vaux vaux sg13_lv_pmos w=1u l=0.13u
 xrn2 rc_run runb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+* the sequencer's track and release as jw_seq times them: cm_trk for one clk500 cycle from
+* rc_run, ring_go four cycles after the track's end
+vcmt cmtsrc 0 pwl(0 0 {trel} 0 {trel+30p} {vdd} {trel+2n} {vdd} {trel+2.03n} 0)
+xcp1 cmtb cmtsrc vaux vaux sg13_lv_pmos w=1u l=0.13u
+xcn1 cmtb cmtsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xcp2 cm_trk cmtb vaux vaux sg13_lv_pmos w=1u l=0.13u
+xcn2 cm_trk cmtb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+vgo gosrc 0 pwl(0 0 {trel+10n} 0 {trel+10.03n} {vdd})
+xgp1 gob gosrc vaux vaux sg13_lv_pmos w=1u l=0.13u
+xgn1 gob gosrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xgp2 ring_go gob vaux vaux sg13_lv_pmos w=1u l=0.13u
+xgn2 ring_go gob 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * BLOCK
-xdut clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3
+xdut clk2g rc_run cm_trk ring_go trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3
 + az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
 
 * CHANNEL LOADS
@@ -66,7 +78,8 @@ let fmax = 0
 * SWEEP
 * Sixteen releases 31.25 ps apart across one clk2g period, then eight halvings of the
 * interval in which the first sampling edge moves to the next clock cycle, so the last
-* runs release rc_run within about 0.1 ps of the clock gate's closing instant.
+* runs bring ring_go within about 0.1 ps of the instant at which the first synchroniser
+* stage stops taking it. rc_run, cm_trk and ring_go move together.
 let lo = 0
 let hi = 0
 let tlo = 0
@@ -87,7 +100,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   end
   alterparam trel = $&tv
   reset
-  tran 1p 20n 0 10p
+  tran 1p 22n 0 10p
 
   * FIRST SAMPLING EDGE
   meas tran trun when v(rc_run)=$&thm rise=1
@@ -140,7 +153,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   * counts on a line is a runt or a dip; an edge still under way when the run ends
   * leaves the line between the two levels and is not counted. The ring clock is
   * counted apart, because its first pulse may be cut when rc_run meets the clock
-  * gate's closing instant, which the release divider and stages absorb.
+  * gate's closing instant, which the synchroniser's ten nanoseconds later absorb.
   let n = length(time)
   let runt = 0
   let gckrunt = 0

@@ -7,7 +7,7 @@
 .param cm = 0.2
 .param tslot = 500p
 .param trun = 1.1n
-.param tsearch = 12.5n
+.param tsearch = 13.5n
 .param first = 6m
 .param ttrk = 250p
 
@@ -45,11 +45,23 @@ xc1p ctlb ctl vddc vddc sg13_lv_pmos w=1u l=0.13u
 xc1n ctlb ctl 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xc2p rc_run ctlb vddc vddc sg13_lv_pmos w=2u l=0.13u
 xc2n rc_run ctlb 0 0 sg13_lv_nmos w=1u l=0.13u
+* the sequencer's track and release as jw_seq times them: cm_trk for one clk500 cycle from
+* rc_run, ring_go four cycles after the track's end
+vcmt cmtsrc 0 pwl(0 0 {trun} 0 {trun+30p} {vdd} {trun+2n} {vdd} {trun+2.03n} 0)
+xcp1 cmtb cmtsrc vddc vddc sg13_lv_pmos w=1u l=0.13u
+xcn1 cmtb cmtsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xcp2 cm_trk cmtb vddc vddc sg13_lv_pmos w=1u l=0.13u
+xcn2 cm_trk cmtb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+vgo gosrc 0 pwl(0 0 {trun+10n} 0 {trun+10.03n} {vdd})
+xgp1 gob gosrc vddc vddc sg13_lv_pmos w=1u l=0.13u
+xgn1 gob gosrc 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xgp2 ring_go gob vddc vddc sg13_lv_pmos w=1u l=0.13u
+xgn2 ring_go gob 0 0 sg13_lv_nmos w=0.5u l=0.13u
 iref 0 ibias 50u
 xbias ibias vddc vbn vbp vrl vdda 0 jw_bias
 
 * CLOCK GENERATOR AND CHANNEL 0
-xclk clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
+xclk clk2g rc_run cm_trk ring_go trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3
 + azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc 0 jw_clkgen
 xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
 
@@ -78,7 +90,7 @@ cl0 dout0 0 20f
 
 .control
 save vd inp inn trk0 lclk0 az0 eq0 dout0 xch0.hp xch0.hn xch0.xcmp.xp xch0.xcmp.xn xch0.xcmp.ap xch0.xcmp.an
-tran 10p 33n
+tran 10p 34n
 let hp = v(xch0.hp)
 let hn = v(xch0.hn)
 let xp = v(xch0.xcmp.xp)

@@ -7,7 +7,7 @@ Every analog block is a hand-written ngspice netlist in sg13_lv MOS, cap_cmim an
 1.26 V and -40 to 85 C. Four open-loop track-and-holds with bootstrapped NMOS switches share the input.
 Each drives a pair of PMOS source followers and a comparator with output offset storage. A TSPC ring
 counter turns the 2 GHz clock into the channels' phases, and a SystemVerilog sequencer brings the macro
-up.
+up and times the ring's release on clk500.
 
 ```
              inp, inn  (CM 0.20 V, 50 ohm differential source)
@@ -21,9 +21,9 @@ up.
    dout0      dout1      dout2      dout3       dclk (500 MHz word clock)
 
    clk2g  --> jw_clkgen --> trk, trkb, eq, az, lclk per channel, dclk
-              (jw_clkgate, jw_tspc ring and counter, jw_ringctl, jw_pulse, jw_and, jw_azeq, jw_dclk)
+              (jw_clkgate, jw_tspc ring and synchroniser, jw_ringctl, jw_pulse, jw_and, jw_azeq, jw_dclk)
    ibias  --> jw_bias   --> vbn, vbp, vrl
-   clk500, rst_n, en --> jw_seq --> bias_en, rc_run, ready
+   clk500, rst_n, en --> jw_seq --> bias_en, rc_run, cm_trk, ring_go (to jw_clkgen), ready
 ```
 
 ## Results
