@@ -5,7 +5,9 @@ Each block's short bench was run once, outside CI, at the crossings of the speci
 (1.14 to 1.26 V, -40 to 85 C, the kit's process, resistor and capacitor corners): slow and cold at the
 high supply, fast and hot at the low supply, the two skewed processes at both ends, and passives
 against transistors. The locked corners stay as they are. All figures are from the schematic of commit
-4ddc7bd's cells (followers at 200 uA, trkb stage 22u/28u, connect switch 8u), run on 2026-12-20 with
+4ddc7bd's cells (followers at 200 uA, trkb stage 22u/28u, connect switch 8u), run on 2026-12-20; th_hd3,
+cmp_memory and clkgen were run again on 2026-12-21 on commit 4fa8cd0, whose clock generator takes its
+release from the sequencer and whose stand-in clock follows it (the other blocks did not change), with
 
     signoff sim benches/blocks/crossed.toml BENCH --corner CROSSING --out build/x/BENCH_CROSSING
 
@@ -35,35 +37,35 @@ ff_hot_wcs   ff       1.26 V  85 C         wcs
      - Held
    * - th_hd3
      - ss_hv_cold
-     - hd3_dbc -46.5, vterm_v 1.339, held_peak_mv 163.5
+     - hd3_dbc -46.35, vterm_v 1.337, held_peak_mv 163.6
      - NOT HELD
    * - th_hd3
      - ff_lv_hot
-     - hd3_dbc -58.66, vterm_v 1.195, held_peak_mv 156.5
+     - hd3_dbc -59.41, vterm_v 1.195, held_peak_mv 158.3
      - held
    * - th_hd3
      - sf_lv_cold
-     - hd3_dbc -45.79, vterm_v 1.208, held_peak_mv 160.1
+     - hd3_dbc -47.3, vterm_v 1.208, held_peak_mv 158.2
      - held
    * - th_hd3
      - sf_hv_hot
-     - hd3_dbc -53.56, vterm_v 1.316, held_peak_mv 159.2
+     - hd3_dbc -53.82, vterm_v 1.316, held_peak_mv 161.8
      - held
    * - th_hd3
      - fs_lv_cold
-     - hd3_dbc -53.44, vterm_v 1.206, held_peak_mv 157.6
+     - hd3_dbc -54.61, vterm_v 1.205, held_peak_mv 159.3
      - held
    * - th_hd3
      - fs_hv_hot
-     - hd3_dbc -58.94, vterm_v 1.328, held_peak_mv 160.7
+     - hd3_dbc -58.27, vterm_v 1.328, held_peak_mv 160.6
      - NOT HELD
    * - th_hd3
      - ss_cold_bcs
-     - hd3_dbc -47.21, vterm_v 1.224, held_peak_mv 158.1
+     - hd3_dbc -48.36, vterm_v 1.224, held_peak_mv 160.9
      - held
    * - th_hd3
      - ff_hot_wcs
-     - hd3_dbc -57.52, vterm_v 1.326, held_peak_mv 159.8
+     - hd3_dbc -57.85, vterm_v 1.327, held_peak_mv 157.2
      - NOT HELD
    * - sf_block
      - ss_hv_cold
@@ -131,35 +133,35 @@ ff_hot_wcs   ff       1.26 V  85 C         wcs
      - held
    * - cmp_memory
      - ss_hv_cold
-     - memory_mv 0.0339, av 3.758
+     - memory_mv 0.035, av 3.748
      - held
    * - cmp_memory
      - ff_lv_hot
-     - memory_mv 0.0367, av 2.822
+     - memory_mv 0.0374, av 2.816
      - held
    * - cmp_memory
      - sf_lv_cold
-     - memory_mv 0.0371, av 3.663
+     - memory_mv 0.0365, av 3.65
      - held
    * - cmp_memory
      - sf_hv_hot
-     - memory_mv 0.0311, av 2.866
+     - memory_mv 0.0343, av 2.865
      - held
    * - cmp_memory
      - fs_lv_cold
-     - memory_mv 0.0373, av 3.632
+     - memory_mv 0.0375, av 3.625
      - held
    * - cmp_memory
      - fs_hv_hot
-     - memory_mv 0.0347, av 2.865
+     - memory_mv 0.0373, av 2.864
      - held
    * - cmp_memory
      - ss_cold_bcs
-     - memory_mv 0.0272, av 3.385
+     - memory_mv 0.0293, av 3.374
      - held
    * - cmp_memory
      - ff_hot_wcs
-     - memory_mv 0.0395, av 3.105
+     - memory_mv 0.047, av 3.102
      - held
    * - bias_block
      - ss_hv_cold
@@ -195,36 +197,45 @@ ff_hot_wcs   ff       1.26 V  85 C         wcs
      - held
    * - clkgen
      - ss_hv_cold
-     - phase_pulses 1, gate_fall_ps 15.81, clock_mw 5.667
+     - phase_pulses 1, gate_fall_ps 16.66, clock_mw 5.275
      - held
    * - clkgen
      - ff_lv_hot
-     - phase_pulses 1, gate_fall_ps 19.11, clock_mw 5.002
+     - phase_pulses 1, gate_fall_ps 19.26, clock_mw 4.646
      - held
    * - clkgen
      - sf_lv_cold
-     - phase_pulses 1, gate_fall_ps 18.09, clock_mw 4.748
+     - phase_pulses 1, gate_fall_ps 18.32, clock_mw 4.423
      - held
    * - clkgen
      - sf_hv_hot
-     - phase_pulses 1, gate_fall_ps 18.08, clock_mw 5.911
+     - phase_pulses 1, gate_fall_ps 18.34, clock_mw 5.49
      - held
    * - clkgen
      - fs_lv_cold
-     - phase_pulses 1, gate_fall_ps 18.72, clock_mw 4.748
+     - phase_pulses 1, gate_fall_ps 18.96, clock_mw 4.426
      - held
    * - clkgen
      - fs_hv_hot
-     - phase_pulses 1, gate_fall_ps 18.73, clock_mw 5.908
+     - phase_pulses 1, gate_fall_ps 19.02, clock_mw 5.489
      - held
    * - clkgen
      - ss_cold_bcs
-     - phase_pulses 1, gate_fall_ps 18.39, clock_mw 4.543
+     - phase_pulses 1, gate_fall_ps 18.18, clock_mw 4.261
      - held
    * - clkgen
      - ff_hot_wcs
-     - phase_pulses 1, gate_fall_ps 16.32, clock_mw 6.229
+     - phase_pulses 1, gate_fall_ps 16.05, clock_mw 5.781
      - held
+
+What each bench asks of its block:
+
+- th_hd3: HD3 <= -45 dBc and no device pair above 1.32 V
+- sf_block: follower current source out of triode at the tone's peak
+- cmp_block: preamplifier pair and tail out of triode, decision at 1 mV within its 500 ps slot
+- cmp_memory: memory_mv <= 0.1 mV
+- bias_block: every bias within 20 ns of bias_en (the sequencer waits 10 clk500 cycles)
+- clkgen: exactly one pulse a channel cycle on every phase line
 
 What each bench asks of its block:
 
@@ -239,8 +250,8 @@ What failed
 -----------
 
 The track-and-hold's stress rule (no gate-source, gate-drain or drain-source voltage above 1.32 V) fails
-at three crossings with the 1.26 V supply: 1.339 V gate-source on xrbp at ss_hv_cold, 1.328 V
-gate-drain on xcdp at fs_hv_hot and 1.326 V gate-drain on xcdn at ff_hot_wcs. At 1.26 V the rule
+at three crossings with the 1.26 V supply: 1.337 V gate-source on xrbp at ss_hv_cold, 1.328 V
+gate-drain on xcdp at fs_hv_hot and 1.327 V gate-drain on xcdn at ff_hot_wcs. At 1.26 V the rule
 leaves 60 mV above vdd. trkb's driver kicks trkb about 75 mV above vdd through its own NMOS as trk
 rises, and the kick capacitor carries trkb's rise onto conp after trk has fallen. The rule holds at
 the locked ff_hot corner by 2 mV (1.318 V). ss_hv_cold and fs_hv_hot are kept as the row
@@ -248,7 +259,7 @@ th_stress_crossed in ``signoff/jewsa_cross.toml``, which CI runs; ff_hot_wcs is 
 ``signoff/pending``. Attempts at ss_hv_cold: 1.354 V in the first crossed run (10u/10u trkb stage),
 1.351 V with 16u/20u and 1.339 V with 22u/28u.
 
-Everything else held. The thinnest margins: HD3 -45.8 dBc at sf_lv_cold; the preamplifier pair's
+Everything else held. The thinnest margins: HD3 -46.4 dBc at ss_hv_cold; the preamplifier pair's
 headroom dips to 3 mV at ff_lv_hot at the start of each evaluation, when the latch draws its input
 pair's channel charge through the storage capacitors (41 mV at fs_lv_cold, where review R16 found it
 in triode); the decision at 1 mV takes 449 ps at ss_cold_bcs, inside its 500 ps slot.

@@ -66,9 +66,10 @@ The wake's worst case is the wake whose clk2g starts 30 ns after en; the other t
 first planted circuit fault (`tests/faults/cmp_halt_switch_on_pulse.patch`, the storage's halt switches
 wired to the auto-zero pulse) is caught by memory_mv. Every block's short bench was also run at eight
 crossed corners (`runs/crossed_corners.rst`); only the track-and-hold's stress rule failed there, at the
-three crossings with the 1.26 V supply. The wake with 8 fixed-seed mismatch samples took 47.03 to
-47.05 ns at tt and 47.72 to 47.75 ns at ss_cold (`runs/macro_mismatch.rst`); the macro's mismatch runs
-are not recorded yet. Everything that is not met or not built yet stands in
+three crossings with the 1.26 V supply. With 8 fixed-seed mismatch samples at tt and 8 at ss_cold
+(`make macro-mc`, `runs/macro_mismatch.rst`, 2026-12-21) the macro missed no decision in any sample,
+with 439 to 441 judged and a worst skew of 3.02 ps (ss_cold), and the wake took 38.02 to 38.03 ns at tt
+and 38.20 to 38.22 ns at ss_cold. Everything that is not met or not built yet stands in
 `signoff/pending`, which CI prints.
 
 ### CI cost
