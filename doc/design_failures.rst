@@ -178,3 +178,8 @@ schematic, at the corner and bench named.
   failed measure kept the value before it, so those nodes went unjudged. The list names the present
   nodes now; the stack node between two off NMOS in the ring control floats near 1 V by design and is
   not on it.
+- **CI cost, second cut.** After the stand-in clock, .ci/run still took 303 CPU-minutes. ngspice's own
+  account of the macro showed 91 % of the time in evaluating the PSP devices and a fifth of the time
+  points rejected by the truncation test on small gate charges, whose floor (chgtol, 10 fC) sat above
+  most of them. The whole-macro benches and clkgen use 100 fC now, and the release counter left the
+  clock generator (R19); CI took 220 CPU-minutes, still more than twice the budget (ci_budget).

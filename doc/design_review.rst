@@ -137,26 +137,26 @@ drawn yet), unless a record is named.
        each pulse stores little of the reset's kick and nothing of the decision; 6u halt switches
        store the working level while the ring is halted.
      - project row memory_mv (cmp_memory), oos_law, cmp_offset
-     - met: memory_mv 0.037 / 0.025 / 0.036 mV (tt / ss_cold / ff_hot); oos_law 0.50 mV at 3 sigma (attempt 2, runs/oos_law.rst)
+     - met: memory_mv 0.035 / 0.026 / 0.044 mV (tt / ss_cold / ff_hot); oos_law 0.52 mV at 3 sigma (attempt 2 in runs/oos_law.rst gave 0.50)
    * - R6
      - cmp_offset started its hold nodes at their working level.
      - No .ic: the bench starts from power-down, with the common-mode track and the halted auto-zero
        of the real release sequence.
      - cmp_offset, cmp_offset_mean
-     - met: cmp_offset sigma 1.37 / 0.92 mV, mean -0.014 / -0.015 mV (tt / ss_cold, 30 samples each)
+     - met: cmp_offset sigma 1.36 / 0.93 mV, mean -0.005 / -0.014 mV (tt / ss_cold, 30 samples each)
    * - R7
      - After a long sleep the halted auto-zero stored the offsets at a drifted common mode.
      - The sequencer first holds every channel in track of the input's common mode for one clk500
        cycle (cm_trk), then keeps the ring halted with az high for four more (8 ns) before ring_go,
        which the clock generator synchronises to gck (R19).
      - cmp_memory (hold nodes at 0.40 V), wake (second wake at 0.40 V), clkgen_release block bench
-     - met: wake 47.0 / 47.7 / 46.9 ns with the second wake from 0.40 V; 47.03 to 47.05 ns at tt and 47.72 to 47.75 ns at ss_cold on 8 mismatch samples each (runs/macro_mismatch.rst)
+     - met: wake 38.0 / 38.2 / 37.9 ns with the second wake from 0.40 V; 38.02 to 38.03 ns at tt and 38.20 to 38.22 ns at ss_cold on 8 mismatch samples each (runs/macro_mismatch.rst)
    * - R8
      - ready counted clk500 alone and could rise before the ring ran.
      - A ring flag set by a dclk edge, synchronised into clk500 and cleared with en; ready is held
        once set.
      - wake with clk2g 30 ns late in one wake
-     - met: wake_ns 47.0 / 47.7 / 46.9 ns with clk2g 30 ns late in one wake
+     - met: wake_ns 38.0 / 38.2 / 37.9 ns with clk2g 30 ns late in one wake
    * - R9
      - The wake's two clk500 phases were the same phase against clk2g.
      - Phases that differ by a non-multiple of 0.5 ns; the release (now ring_go with rc_run and
@@ -172,7 +172,7 @@ drawn yet), unless a record is named.
      - The macro checker judged each channel at its own trk edge.
      - Judged on the nominal grid, clk2g edges plus one common delay; per-channel skew printed.
      - tests of the macro checker (a channel 60 ps late misses; both skew orders), project row macro_skew
-     - met: skew 0.06 / 0.78 / 0.05 ps (macro, tt / ss_cold / ff_hot)
+     - met: skew 0.39 / 0.56 / 0.08 ps (macro, tt / ss_cold / ff_hot); 3.02 ps worst on 16 mismatch samples (runs/macro_mismatch.rst)
    * - R12
      - The offset checker printed an end point that never bracketed the trip point.
      - No value unless both decisions were seen and the end lies within the bracket (0.1 mV slack).
@@ -195,7 +195,7 @@ drawn yet), unless a record is named.
      - Pre-charge diodes behind the pull-down's protection device, 8u bottom-plate reset, the vdda
        NMOS on conp removed, connect switch kept at 8u.
      - project rows th_stress and th_stress_cm (th_hd3, stress_check)
-     - met at the locked corners: 1.260 / 1.224 / 1.318 V worst over CM (th_hd3, tt / ss_cold / ff_hot); not met at three crossings with the 1.26 V supply (runs/crossed_corners.rst, pending)
+     - met at the locked corners: 1.260 / 1.224 / 1.318 V worst over CM (th_hd3, tt / ss_cold / ff_hot); not met at three crossings with the 1.26 V supply, 1.327 to 1.337 V (runs/crossed_corners.rst, pending)
    * - R16
      - Preamplifier pair near triode at fs, 1.14 V, -40 C, CM 0.22 V.
      - Load and follower VSG cut; followers 24u at 200 uA.
@@ -209,9 +209,11 @@ drawn yet), unless a record is named.
    * - R18
      - CI took 310 CPU-minutes.
      - th_hd3, cmp_offset and cmp_memory on a stand-in clock of product cells with the ring in XSPICE;
-       records only as long as their rows need; .tran 20p where it holds the figures.
+       records only as long as their rows need; .tran 20p where it holds the figures; a 100 fC
+       charge tolerance in the whole-macro benches and clkgen; the release counter out of the clock
+       generator (R19).
      - .ci/run prints its CPU time; README per-bench table
-     - not met: 303 CPU-minutes (README's CI table); pending as ci_budget
+     - not met: 220 CPU-minutes, was 303 (README's CI table; the charge tolerance of the whole-macro benches and R19 made the cut); pending as ci_budget
    * - R19
      - The release counter, seven 24-device flip-flops on the 2 GHz clock, was a fifth of the
        macro's devices and ran all the time, and it counted gck: a clk2g that starts 30 ns after en
@@ -224,4 +226,4 @@ drawn yet), unless a record is named.
        track that ends with clk2g stopped (the macro checker took it for a sample 38 ns late; it is
        no sample now, with a test).
      - wake, clkgen, macro, clkgen_release block bench, tests of the wake checker
-     - met: wake 38.0 / 38.2 ns at tt / ss_cold (was 47.0 / 47.7), 38.02 to 38.22 ns on 16 mismatch samples (runs/macro_mismatch.rst); 24 releases one-hot with no runt at tt (clkgen_release, 2026-12-21); at ss_cold and ff_hot that run was stopped after its first three releases, all one-hot with no runt
+     - met: wake 38.0 / 38.2 / 37.9 ns at tt / ss_cold / ff_hot (was 47.0 / 47.7 / 46.9), 38.02 to 38.22 ns on 16 mismatch samples (runs/macro_mismatch.rst); 24 releases one-hot with no runt at tt (clkgen_release, 2026-12-21); at ss_cold and ff_hot that run was stopped after its first three releases, all one-hot with no runt

@@ -29,40 +29,44 @@ up and times the ring's release on clk500.
 ## Results
 
 All figures below are from the schematics with estimated wire loads (no layout is drawn yet), made by
-`.ci/run` on a clean clone of commit `665f8d5` (its `signoff run` of `signoff/jewsa.toml` and
-`signoff/jewsa_cross.toml`, 2026-12-20). The sequencer runs as d_cosim in Icarus in every macro bench,
+`.ci/run` on a clean clone of commit `55c28c1` (its `signoff run` of `signoff/jewsa.toml` and
+`signoff/jewsa_cross.toml`, 2026-12-21). The sequencer runs as d_cosim in Icarus in every macro bench,
 so it draws no supply current. cmp_offset, cmp_memory and th_hd3 take their channels' clocks from the
 product's clock gate and per-channel drivers, with the ring in XSPICE (`benches/standin_clock.sp`);
-against the whole clock generator this gave -0.042 against -0.091 mV of nominal offset at tt with
-these cells (`benches/blocks/cmp_offset_full.sp`, 2026-12-20), and -47.6 against -47.2 dBc of HD3 at
-ss_cold on the earlier cells with 150 uA followers.
+against the whole clock generator this gave -0.055 against -0.037 mV of nominal offset at tt with
+these cells (`benches/blocks/cmp_offset_full.sp`, 2026-12-21), and -47.6 against -47.2 dBc of HD3 at
+ss_cold on the earlier cells with 150 uA followers. The whole-macro benches (macro, macro_3g, wake,
+sleep) and clkgen run with a 100 fC charge tolerance (CI cost, below).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Track-and-hold bandwidth (th_ac) | >= 3 GHz | 5.84 | 5.03 | 6.22 | met |
-| Held-sample HD3, 200 mV at 1.72 GHz (th_hd3) | <= -45 dBc | -52.2 | -51.4 | -53.9 | met |
-| Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= -45 dBc | | -49.4 / -52.6 | -53.6 / -54.4 | met |
-| Worst device voltage in jw_th, CM 0.20 V (th_hd3, project row) | <= 1.32 V | 1.258 | 1.224 | 1.316 | met |
+| Held-sample HD3, 200 mV at 1.72 GHz (th_hd3) | <= -45 dBc | -52.4 | -49.1 | -54.0 | met |
+| Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= -45 dBc | | -49.2 / -52.7 | -53.9 / -54.8 | met |
+| Worst device voltage in jw_th, CM 0.20 V (th_hd3, project row) | <= 1.32 V | 1.258 | 1.224 | 1.317 | met |
 | Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= 1.32 V | 1.256 / 1.260 | 1.224 / 1.224 | 1.315 / 1.318 | met |
-| Offset after auto-zero, 30 samples from power-down (cmp_offset) | <= 2 mV sigma | 1.37 | 0.92 | | met |
-| Mean offset, same samples (cmp_offset, project row) | +-0.5 mV | -0.014 | -0.015 | | met |
-| Offset before auto-zero, reported (cmp_offset) | | 4.75 | 3.07 | | reported |
-| Offset law error, 30 samples (oos_law, project row) | <= 1 mV at 3 sigma | 0.50 | | | met |
-| Storage memory of the last decision and the wake level (cmp_memory, project row) | <= 0.1 mV | 0.037 | 0.025 | 0.036 | met |
+| Offset after auto-zero, 30 samples from power-down (cmp_offset) | <= 2 mV sigma | 1.36 | 0.93 | | met |
+| Mean offset, same samples (cmp_offset, project row) | +-0.5 mV | -0.005 | -0.014 | | met |
+| Offset before auto-zero, reported (cmp_offset) | | 4.76 | 3.09 | | reported |
+| Offset law error, 30 samples (oos_law, project row) | <= 1 mV at 3 sigma | 0.52 | | | met |
+| Storage memory of the last decision and the wake level (cmp_memory, project row) | <= 0.1 mV | 0.035 | 0.026 | 0.044 | met |
 | Decisions missed, 2 GS/s, 18 mV (macro) | 0 | 0 | 0 | 0 | met |
-| Decisions judged (macro) | >= 400 | 434 | 430 | 434 | met |
-| Worst channel skew on the nominal grid (macro, project row) | <= 5 ps | 0.06 | 0.78 | 0.05 | met |
-| Enable to first valid decision, worst of two wakes (wake) | <= 50 ns | 47.0 | 47.7 | 46.9 | met, open until the sequencer runs on transistors |
-| Power-down current, clocks stopped (sleep) | <= 10 uA | 0.13 | 0.03 | 4.86 | met, open until the sequencer runs on transistors |
+| Decisions judged (macro) | >= 400 | 441 | 441 | 442 | met |
+| Worst channel skew on the nominal grid (macro, project row) | <= 5 ps | 0.39 | 0.56 | 0.08 | met |
+| Enable to first valid decision, worst of two wakes (wake) | <= 50 ns | 38.0 | 38.2 | 37.9 | met, open until the sequencer runs on transistors |
+| Power-down current, clocks stopped (sleep) | <= 10 uA | 0.13 | 0.03 | 4.56 | met, open until the sequencer runs on transistors |
 | ready low through a sleep whose clocks stop 1.1 ns after en (sleep, project row) | <= 0.1 V | 0 | 0 | 0 | met |
 | ready rose in the wake between the sleeps (sleep, project row) | >= 1.0 V | 1.20 | 1.14 | 1.26 | met |
-| Active power at 2 GS/s (macro) | <= 14 mW | 10.41 | 8.81 | 12.20 | met |
+| Active power at 2 GS/s (macro) | <= 14 mW | 10.05 | 8.56 | 11.76 | met |
 | Pulses per channel cycle on every phase line (clkgen) | exactly 1 | 1 | 1 | 1 | met |
 | Stretch: decisions missed at 3 GS/s (macro_3g) | 0 | 0 | | | met |
-| Worst device voltage in jw_th at ss_hv_cold / fs_hv_hot (jewsa_cross, project row) | <= 1.32 V | | | | 1.339 / 1.328, open |
+| Worst device voltage in jw_th at ss_hv_cold / fs_hv_hot (jewsa_cross, project row) | <= 1.32 V | | | | 1.337 / 1.328, open |
 | Model agreement, sequencer bench and flow | | | | | not built |
 
-The wake's worst case is the wake whose clk2g starts 30 ns after en; the other takes 34 ns. The
+The wake's worst case is the wake whose clk2g starts 30 ns after en; the other takes 35 ns. HD3 at
+ss_cold is 2.3 dB lower than in the run of `665f8d5` (-51.4 dBc); between the two runs the stand-in
+clock followed the clock generator, its gck load falling by a third and its release moving by two gck
+edges. The cause is not traced yet. The
 first planted circuit fault (`tests/faults/cmp_halt_switch_on_pulse.patch`, the storage's halt switches
 wired to the auto-zero pulse) is caught by memory_mv. Every block's short bench was also run at eight
 crossed corners (`runs/crossed_corners.rst`); only the track-and-hold's stress rule failed there, at the
@@ -76,30 +80,34 @@ and 38.20 to 38.22 ns at ss_cold. Everything that is not met or not built yet st
 
 `.ci/run` prints, after the sign-off, each configuration's runs and minutes (`benches/cpu_table.py`,
 from the run folders that signoff leaves; one thread a run, so a run's time is its CPU time while it
-has a core), and at its end the CPU time of everything it ran. The run of `665f8d5` on 8 cores, which
-shared the machine with a mismatch record at low priority:
+has a core), and at its end the CPU time of everything it ran. The run of `55c28c1` on 8 cores, alone
+on the machine, against the run of `665f8d5`:
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| macro | 3 | 111.9 |
-| wake | 3 | 38.4 |
-| cmp_offset | 60 | 36.1 |
-| sleep | 3 | 32.9 |
-| macro_3g | 1 | 31.0 |
-| th_hd3 | 9 | 25.1 |
-| clkgen | 3 | 15.7 |
-| th_hd3 (jewsa_cross) | 2 | 5.0 |
-| cmp_memory | 3 | 4.3 |
-| th_ac | 3 | 2.8 |
-| all | 90 | 303.2 |
+| Bench | Runs | CPU-minutes | Before (`665f8d5`) |
+|---|---|---|---|
+| macro | 3 | 64.0 | 111.9 |
+| cmp_offset | 60 | 41.7 | 36.1 |
+| th_hd3 | 9 | 27.8 | 25.1 |
+| wake | 3 | 18.4 | 38.4 |
+| macro_3g | 1 | 17.3 | 31.0 |
+| sleep | 3 | 15.9 | 32.9 |
+| clkgen | 3 | 12.4 | 15.7 |
+| th_hd3 (jewsa_cross) | 2 | 7.1 | 5.0 |
+| cmp_memory | 3 | 5.7 | 4.3 |
+| th_ac | 3 | 3.0 | 2.8 |
+| all | 90 | 213.2 | 303.2 |
 
-Everything `.ci/run` ran took 303 CPU-minutes and 3169 s of wall time. That is three times the review's
-budget of 100 CPU-minutes (R18), which stands in `signoff/pending` as `ci_budget`. cmp_offset (75
-CPU-minutes before) and th_hd3 (63) were cut by the stand-in clock and by starting th_hd3 biased
-without the sequencer; wake and sleep step at 20 ps, which gave the same figures as 10 ps (wake at tt
-47.038 ns both). The whole macro's three corners are more than a third of the rest; 20 ps steps gave
-it the same figures and no saving, because its clock edges set the step. Two thirds of the macro's
-devices are the clock generator's, sixteen of them 24-device flip-flops.
+Everything `.ci/run` ran took 220 CPU-minutes (219 user, 1 system) and 2182 s of wall time. That is
+still more than twice the review's budget of 100 CPU-minutes (R18), which stands in `signoff/pending`
+as `ci_budget`. ngspice's own account of the first 100 ns of the macro at tt (before the changes below)
+put 91 % of the time in evaluating the 983 PSP devices, at about 3.5 Newton iterations a time point,
+with a fifth of the time points rejected by the truncation test on small gate charges. Two changes cut
+the whole-macro benches by about 45 %: a 100 fC charge tolerance in those decks and clkgen (a third
+fewer iterations; against a run at reltol=1e-4 the held samples moved by at most 0.11 mV and the edges
+by 0.8 ps, on the earlier clock generator), and the release counter's seven flip-flops moved out of the
+clock generator into the sequencer's count (R19), which leaves 813 PSP devices in the macro; the wake's run is also 10 ns shorter. The
+single-channel benches keep the default tolerance and grew a little with the later release (cmp_offset
+34 ns a run, was 33).
 
 ## Commands
 
