@@ -66,7 +66,9 @@ sleep) and clkgen run with a 100 fC charge tolerance (CI cost, below).
 The wake's worst case is the wake whose clk2g starts 30 ns after en; the other takes 35 ns. HD3 at
 ss_cold is 2.3 dB lower than in the run of `665f8d5` (-51.4 dBc); between the two runs the stand-in
 clock followed the clock generator, its gck load falling by a third and its release moving by two gck
-edges. The cause is not traced yet. The
+edges. Either change alone gave -51.7 and -51.9 dBc at ss_cold (runs of the stand-in with the earlier
+release or the earlier load, 2026-12-21), and leaving the record's first held sample out gave -49.7 dBc,
+so neither one cause nor the start of the record explains it; it is not traced yet. The
 first planted circuit fault (`tests/faults/cmp_halt_switch_on_pulse.patch`, the storage's halt switches
 wired to the auto-zero pulse) is caught by memory_mv. Every block's short bench was also run at eight
 crossed corners (`runs/crossed_corners.rst`); only the track-and-hold's stress rule failed there, at the
