@@ -162,7 +162,7 @@ drawn yet), unless a record is named.
      - Phases that differ by a non-multiple of 0.5 ns; the release (now ring_go with rc_run and
        cm_trk) swept over one clk2g period.
      - wake, clkgen_release block bench (24 releases a corner)
-     - met at tt on the present cells: 24 releases one-hot, no runt, the last within 0.12 ps of the synchroniser's edge (clkgen_release, 2026-12-21); ss_cold and ff_hot stopped after three releases each, all one-hot
+     - met on the present cells (clkgen_release, 2026-12-21): 24 releases one-hot with no runt at tt and at ss_cold, the last within 0.12 ps of the synchroniser's edge; at ff_hot the run reached its 30-minute limit after 23 releases, all one-hot with no runt
    * - R10
      - A partial clear could freeze the sequencer with ready high.
      - ready <= rc_run & (ready | (count_done & flag)).
@@ -226,4 +226,4 @@ drawn yet), unless a record is named.
        track that ends with clk2g stopped (the macro checker took it for a sample 38 ns late; it is
        no sample now, with a test).
      - wake, clkgen, macro, clkgen_release block bench, tests of the wake checker
-     - met: wake 38.0 / 38.2 / 37.9 ns at tt / ss_cold / ff_hot (was 47.0 / 47.7 / 46.9), 38.02 to 38.22 ns on 16 mismatch samples (runs/macro_mismatch.rst); 24 releases one-hot with no runt at tt (clkgen_release, 2026-12-21); at ss_cold and ff_hot that run was stopped after its first three releases, all one-hot with no runt
+     - met: wake 38.0 / 38.2 / 37.9 ns at tt / ss_cold / ff_hot (was 47.0 / 47.7 / 46.9), 38.02 to 38.22 ns on 16 mismatch samples (runs/macro_mismatch.rst); 24 releases one-hot with no runt at tt and ss_cold, 23 at ff_hot before that run's 30-minute limit (clkgen_release, 2026-12-21)
