@@ -12,6 +12,8 @@ xgate clk2g rc_run sync cmb gck ckn stop open vddc vss jw_clkgate
 * second hands a settled level on. The first ring edge comes two to three gck edges after
 * ring_go, and the auto-zero has run its 8 ns by then even when clk2g starts late, since
 * it needs no clock.
+* gob is ring_go's complement for the first stage's two-rail input; minimum size, since it
+* drives two input gates, 1u and 0.5u
 xgop gob ring_go vddc vddc sg13_lv_pmos w=1u l=0.13u
 xgon gob ring_go vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsync1 ring_go gob gck stop vddc s1 s1b s1d vddc vss jw_tspc

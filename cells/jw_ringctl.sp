@@ -46,6 +46,7 @@ xn8 dd ddb vss vss sg13_lv_nmos w=0.7u l=0.13u
 * cm follows the sequencer's cm_trk, which is high for one clk500 cycle after rc_run
 * rises and low whenever en is. cmb feeds one clock gate NAND and the cm driver (about
 * 18 um); cm drives four pulse gates (22 um).
+* 2u and 1u for cmb's 18 um; cm_trk comes from one of the sequencer's flip-flops
 xp9 cmb cm_trk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn9 cmb cm_trk vss vss sg13_lv_nmos w=1u l=0.13u
 xp10 cm cmb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
