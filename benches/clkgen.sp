@@ -1,14 +1,10 @@
 * Jewsa clock generator with its four channels: pulses per channel cycle after release
+.include bench_clock.sp
 .include ../cells/jw_clkgen.sp
 .include ../cells/jw_channel.sp
 .option klu
-* The truncation-error control's charge floor (chgtol, 10 fC by default) sat above most of the
-* small gate charges of the clock generator and rejected a fifth of the time points. At 100 fC
-* the first 100 ns of the macro at tt took a third fewer solver iterations, and against a run at
-* reltol=1e-4 its held samples lay within 0.11 mV (0.06 mV at the default) and its clock edges
-* within 0.8 ps, with the same decisions wherever the input was above 0.1 mV. Benches that judge
-* fractions of a millivolt (th_hd3, cmp_offset, cmp_memory) keep the default.
-.option chgtol=1e-13
+* solver settings and their accuracy
+.include macro_solver.sp
 
 .param cm = 0.2
 .param tslot = 500p
@@ -26,7 +22,7 @@ rsp sp inp 25
 rsn sn inn 25
 
 * CLOCK
-vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
+xc2g c2g bench_clock period={tslot}
 rc2g c2g clk2g 50
 
 * CONTROL
@@ -68,7 +64,9 @@ cld dclk 0 20f
 
 .control
 save xch0.xth.gatep vdda clk2g rc_run dclk trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dout0 dout3 vddc vddc#branch
-tran 10p 60n
+* phase_pulses is the row; the edge times below are read from points up to 20 ps apart and are
+* coarse (gate_fall_ps 25.6 ps at tt, against 16.7 ps with a 10 ps step), reported only
+tran 20p 60n
 meas tran ic avg i(vddc) from=25n to=60n
 let clock_mw = -ic * v(vddc)[0] * 1e3
 let lo = 0.2 * v(vddc)[0]

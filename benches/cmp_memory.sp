@@ -1,8 +1,13 @@
 * Comparator storage memory: one channel woken from a long sleep, then inputs that alternate around a small test value
+.include bench_clock.sp
 .include standin_clock.sp
 .include ../cells/jw_channel.sp
 .include cosim/jw_seq.sp
 .option klu
+* chgtol 100 fC (10 fC by default): at tt (2026-12-21) it took 37 % fewer solver iterations, and
+* memory_mv came to 0.0351 mV against 0.0337 mV at reltol=1e-4 (0.0349 mV at the default). trtol
+* stays at 1, where ngspice puts it for the XSPICE sequencer.
+.option chgtol=1e-13
 
 .param cm = 0.2
 .param tslot = 500p
@@ -39,9 +44,9 @@ rsp sp inp 25
 rsn sn inn 25
 
 * CLOCKS
-vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
+xc2g c2g bench_clock period={tslot}
 rc2g c2g clk2g 50
-vc500 c500 0 pulse(0 {vdd} 0.37n 30p 30p 0.97n 2n)
+xc500 c500 bench_clock period=2n delay=0.37n
 rc500 c500 clk500 50
 
 * CONTROL

@@ -1,7 +1,12 @@
 * Comparator offset after auto-zero: one channel, trip point found by a halving search
+.include bench_clock.sp
 .include standin_clock.sp
 .include ../cells/jw_channel.sp
 .option klu
+* chgtol 100 fC (10 fC by default): on mismatch sample 1 at tt (2026-12-21) it took 41 % fewer solver
+* iterations, and against a run at reltol=1e-4 the offset moved by 0.0005 mV and the offset law's
+* error by 0.009 mV. trtol stays at 1, where ngspice puts it for the XSPICE ring.
+.option chgtol=1e-13
 
 .param cm = 0.2
 .param tslot = 500p
@@ -36,7 +41,7 @@ rsp sp inp 25
 rsn sn inn 25
 
 * CLOCK
-vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
+xc2g c2g bench_clock period={tslot}
 rc2g c2g clk2g 50
 
 * CONTROL

@@ -1,16 +1,12 @@
 * Jewsa at 2 GS/s: 18 mV tone, wake from en, decisions after ready
+.include bench_clock.sp
 .include ../cells/jw_clkgen.sp
 .include ../cells/jw_channel.sp
 .include ../cells/jewsa.sp
 .include cosim/jw_seq.sp
 .option klu
-* The truncation-error control's charge floor (chgtol, 10 fC by default) sat above most of the
-* small gate charges of the clock generator and rejected a fifth of the time points. At 100 fC
-* the first 100 ns of the macro at tt took a third fewer solver iterations, and against a run at
-* reltol=1e-4 its held samples lay within 0.11 mV (0.06 mV at the default) and its clock edges
-* within 0.8 ps, with the same decisions wherever the input was above 0.1 mV. Benches that judge
-* fractions of a millivolt (th_hd3, cmp_offset, cmp_memory) keep the default.
-.option chgtol=1e-13
+* solver settings and their accuracy
+.include macro_solver.sp
 
 .param fin = 1699218750
 .param ain = 0.018
@@ -30,10 +26,10 @@ rsp sp inp 25
 rsn sn inn 25
 
 * CLOCKS
-* 50 ohm sources with 30 ps edges; clk500 starts at an odd phase to clk2g
-vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
+* 50 ohm sources with 24 ps tanh edges (bench_clock.sp); clk500 starts at an odd phase to clk2g
+xc2g c2g bench_clock period={tslot}
 rc2g c2g clk2g 50
-vc500 c500 0 pulse(0 {vdd} 0.37n 30p 30p 0.97n 2n)
+xc500 c500 bench_clock period=2n delay=0.37n
 rc500 c500 clk500 50
 
 * CONTROL
@@ -54,8 +50,10 @@ clr ready 0 20f
 
 .control
 save vdda clk2g dclk ready dout0 dout1 dout2 dout3 vdda#branch vddc#branch xdut.trk0 xdut.trk1 xdut.trk2 xdut.trk3 xdut.xch0.hp xdut.xch0.hn xdut.xch1.hp xdut.xch1.hn xdut.xch2.hp xdut.xch2.hn xdut.xch3.hp xdut.xch3.hn
+* trtol back to 7 despite the XSPICE sequencer (macro_solver.sp)
+set xtrtol=7
 * ready rises about 37 ns in at tt; 299 ns leave at least 512 decisions after it at every corner
-tran 10p 299n
+tran 20p 299n
 meas tran ia avg i(vdda) from=45n to=299n
 meas tran ic avg i(vddc) from=45n to=299n
 let power_mw = -(ia + ic) * v(vdda)[0] * 1e3

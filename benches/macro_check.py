@@ -62,24 +62,40 @@ class Result:
 
 
 def sampling_edges(waves, vdd):
-    """Per channel, the falls of its trk line while clk2g runs and the clk2g rising edge before each:
-    the nominal instants."""
+    """Per channel, the falls of its trk line while clk2g runs and the clk2g rising edge that each one
+    ends: the nominal instants.
+
+    The trk lines fall one lag after their edge, common to all channels but for their skews. At
+    3 GS/s that lag (about 330 ps) is as long as a slot, so the edge just before a fall may be the
+    next slot's. The lag within a slot is therefore taken first, as the circular mean over every
+    fall, and each fall is given the clk2g edge nearest to it less that lag.
+    """
     time = waves["time"]
     level = vdd / 2
     clock_edges = rawfile.crossings(time, rawfile.signal(waves, "clk2g"), level)
     if len(clock_edges) < 2:
         raise CheckError("clk2g has fewer than two rising edges")
     slot = float(np.median(np.diff(clock_edges)))
+    falls = [rawfile.crossings(time, rawfile.signal(waves, f"trk{channel}"), level, rising=False)
+             for channel in range(CHANNELS)]
+    every = np.concatenate(falls)
+    every = every[every > clock_edges[0]]
+    lags = every - clock_edges[np.searchsorted(clock_edges, every) - 1]
+    # While clk2g runs, every fall lies within a slot of the edge before it. A fall further on
+    # comes while clk2g is stopped: it ends the common-mode track of a wake whose clock has not
+    # started, which needs no clock, and it samples nothing.
+    angles = 2 * math.pi * lags[lags <= slot] / slot
+    if len(angles) == 0:
+        raise CheckError("no trk line falls while clk2g runs")
+    lag = (math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))) % (2 * math.pi)) * slot / (2 * math.pi)
     found = []
-    for channel in range(CHANNELS):
-        falls = rawfile.crossings(time, rawfile.signal(waves, f"trk{channel}"), level, rising=False)
-        falls = falls[falls > clock_edges[0]]
-        edges = clock_edges[np.searchsorted(clock_edges, falls) - 1]
-        # While clk2g runs, every fall lies within a slot of the edge before it. A fall further on
-        # comes while clk2g is stopped: it ends the common-mode track of a wake whose clock has not
-        # started, which needs no clock, and it samples nothing.
-        running = falls - edges <= slot
-        found.append((falls[running], edges[running]))
+    for channel_falls in falls:
+        target = channel_falls - lag
+        index = np.clip(np.searchsorted(clock_edges, target), 1, len(clock_edges) - 1)
+        nearer = np.where(target - clock_edges[index - 1] < clock_edges[index] - target, index - 1, index)
+        edges = clock_edges[nearer]
+        running = np.abs(target - edges) < slot / 4
+        found.append((channel_falls[running], edges[running]))
     return found
 
 

@@ -1,16 +1,12 @@
 * Jewsa power-down current: en falling at two clk2g phases, clocks stopped high and then low
+.include bench_clock.sp
 .include ../cells/jw_clkgen.sp
 .include ../cells/jw_channel.sp
 .include ../cells/jewsa.sp
 .include cosim/jw_seq.sp
 .option klu
-* The truncation-error control's charge floor (chgtol, 10 fC by default) sat above most of the
-* small gate charges of the clock generator and rejected a fifth of the time points. At 100 fC
-* the first 100 ns of the macro at tt took a third fewer solver iterations, and against a run at
-* reltol=1e-4 its held samples lay within 0.11 mV (0.06 mV at the default) and its clock edges
-* within 0.8 ps, with the same decisions wherever the input was above 0.1 mV. Benches that judge
-* fractions of a millivolt (th_hd3, cmp_offset, cmp_memory) keep the default.
-.option chgtol=1e-13
+* solver settings and their accuracy
+.include macro_solver.sp
 
 .param ain = 0.018
 .param cm = 0.2
@@ -37,14 +33,13 @@ rsn sn inn 25
 
 * CLOCKS
 * The first sleep keeps both clocks running for 30 ns, then stops them high; the second stops them
-* low within 1.1 ns of en falling. Each clock is two finite pulse trains, so that nothing in the
+* low within 1.1 ns of en falling. Each stop and restart falls where the free clock already sits at
+* the held level, and the free clocks drive nothing but these two sources, so that nothing in the
 * bench switches while the clocks are stopped.
-vc2ga c2ga 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot} 142)
-vc2gb c2gb 0 pulse(0 {vdd} 1070.5n 30p 30p {tslot/2-30p} {tslot} 90)
-vc500a c500a 0 pulse(0 {vdd} 0.37n 30p 30p 0.97n 2n 36)
-vc500b c500b 0 pulse(0 {vdd} 1070.37n 30p 30p 0.97n 2n 23)
-bc2g c2g 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c2ga) + v(c2gb))
-bc500 c500 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c500a) + v(c500b))
+xc2g c2gfree bench_clock period={tslot}
+xc500 c500free bench_clock period=2n delay=0.37n
+bc2g c2g 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c2gfree))
+bc500 c500 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c500free))
 rc2g c2g clk2g 50
 rc500 c500 clk500 50
 
@@ -68,6 +63,8 @@ clr ready 0 20f
 
 .control
 save ready vdda#branch vddc#branch
+* trtol back to 7 despite the XSPICE sequencer (macro_solver.sp)
+set xtrtol=7
 tran 20p 2112n 0 1n
 write sleep.raw ready vdda#branch vddc#branch
 .endc

@@ -1,4 +1,5 @@
 * Held-sample HD3: 200 mV coherent tone near 1.7 GHz, channel 0 at 500 MS/s, 16 samples
+.include bench_clock.sp
 .include standin_clock.sp
 .include ../cells/jw_channel.sp
 .option klu
@@ -23,7 +24,7 @@ cwinp inp 0 12f
 cwinn inn 0 12f
 
 * CLOCK
-vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
+xc2g c2g bench_clock period={tslot}
 rc2g c2g clk2g 50
 
 * CONTROL

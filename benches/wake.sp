@@ -1,16 +1,12 @@
 * Jewsa wake-up: cold, then after a long sleep with clk2g starting 30 ns after en
+.include bench_clock.sp
 .include ../cells/jw_clkgen.sp
 .include ../cells/jw_channel.sp
 .include ../cells/jewsa.sp
 .include cosim/jw_seq.sp
 .option klu
-* The truncation-error control's charge floor (chgtol, 10 fC by default) sat above most of the
-* small gate charges of the clock generator and rejected a fifth of the time points. At 100 fC
-* the first 100 ns of the macro at tt took a third fewer solver iterations, and against a run at
-* reltol=1e-4 its held samples lay within 0.11 mV (0.06 mV at the default) and its clock edges
-* within 0.8 ps, with the same decisions wherever the input was above 0.1 mV. Benches that judge
-* fractions of a millivolt (th_hd3, cmp_offset, cmp_memory) keep the default.
-.option chgtol=1e-13
+* solver settings and their accuracy
+.include macro_solver.sp
 
 .param fin = 1699218750
 .param ain = 0.018
@@ -18,7 +14,7 @@
 .param tslot = 500p
 .param ten1 = 2n
 .param toff = 56n
-.param tstop = 57.4n
+.param tstop = 57.45n
 .param tstart500 = 74.5n
 .param ten2 = 76n
 .param tstart2g = 105.9n
@@ -37,12 +33,12 @@ rsp sp inp 25
 rsn sn inn 25
 
 * CLOCKS
-* Both clocks stop low at tstop. clk500 comes back before the second wake a quarter of a clk2g
-* period later against the clk2g grid (0.62 against 0.37 ns), and clk2g only comes back with its
-* first rising edge 30 ns after en, long after rc_run has risen.
-vc2g c2gfree 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
-vc500a c500a 0 pulse(0 {vdd} 0.37n 30p 30p 0.97n 2n)
-vc500b c500b 0 pulse(0 {vdd} 0.62n 30p 30p 0.97n 2n)
+* Both clocks stop low at tstop, 65 ps after clk500 fell. clk500 comes back before the second
+* wake a quarter of a clk2g period later against the clk2g grid (0.62 against 0.37 ns), and clk2g
+* only comes back with its first rising edge 30 ns after en, long after rc_run has risen.
+xc2g c2gfree bench_clock period={tslot}
+xc500a c500a bench_clock period=2n delay=0.37n
+xc500b c500b bench_clock period=2n delay=0.62n
 bc2g c2g 0 v = (time > {tstop} && time < {tstart2g}) ? 0 : v(c2gfree)
 bc500 c500 0 v = time < {tstop} ? v(c500a) : (time < {tstart500} ? 0 : v(c500b))
 rc2g c2g clk2g 50
@@ -80,6 +76,8 @@ bhn3 0 xdut.xch3.hn i = (time > {tpull1} && time < {tpull2}) ? {gpull}*(0.40 - v
 
 .control
 save clk2g dclk ready en dout0 dout1 dout2 dout3 xdut.trk0 xdut.trk1 xdut.trk2 xdut.trk3 xdut.xch0.hp xdut.xch0.hn xdut.xch1.hp xdut.xch1.hn xdut.xch2.hp xdut.xch2.hn xdut.xch3.hp xdut.xch3.hn
+* trtol back to 7 despite the XSPICE sequencer (macro_solver.sp)
+set xtrtol=7
 tran 20p 140n
 let trk0 = v(xdut.trk0)
 let trk1 = v(xdut.trk1)

@@ -160,3 +160,19 @@ def test_garbled_raw_file_fails(tmp_path, capsys):
                              "--amplitude", str(AMPLITUDE), "--vdd", "1.2"])
     assert code == 1
     assert "misses" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("trk_delay", [494e-12, 497e-12, 500e-12])
+def test_a_lag_of_one_slot_keeps_every_channel_on_its_own_edge(trk_delay):
+    # at 3 GS/s the trk lines fall about one slot after their edge; with channels 1 and 3 6 ps later
+    # than 0 and 2, some falls come just before the next edge and some just after it
+    macro = Macro(FREQUENCY, AMPLITUDE, trk_delay=trk_delay, dclk_delay=trk_delay + 70e-12,
+                  decide=trk_delay + 150e-12, skews={1: 6e-12, 3: 6e-12})
+    result = run(macro)
+    assert result.misses == 0
+    # the edge may be taken one slot later for every channel alike, with the delay one slot shorter
+    slot = macro.edges[1] - macro.edges[0]
+    error = (result.delay - (trk_delay + 3e-12 + 20e-12) + slot / 2) % slot - slot / 2
+    assert error == pytest.approx(0, abs=1e-12)
+    assert result.skews[1] - result.skews[0] == pytest.approx(6e-12, abs=0.5e-12)
+    assert result.skews[3] - result.skews[2] == pytest.approx(6e-12, abs=0.5e-12)
