@@ -11,7 +11,8 @@
 * - trtol stays at ngspice's 7: the sequencer's XSPICE bridge makes ngspice cut it to 1 for the
 *   whole circuit, which each deck with the sequencer undoes with 'set xtrtol=7' before its tran.
 * - The step is held to 20 ps (the tran line), and the clocks come from bench_clock.sp, which puts
-*   no breakpoints in the solver's way.
+*   no breakpoints in the solver's way. sleep is the exception: its step grows to 1 ns through its
+*   sleeps, so it keeps pulse sources, whose breakpoints put a time point on every clock edge.
 * On the first 100 ns of the macro at tt (2026-12-21) this took half the solver iterations of the
 * earlier setting (10 ps, trtol 1, pulse clocks). Against a run of the same clocks at reltol=1e-4,
 * every sampling edge came 5.9 ps later on all four channels alike, held samples moved by at most

@@ -1,5 +1,4 @@
 * Jewsa power-down current: en falling at two clk2g phases, clocks stopped high and then low
-.include bench_clock.sp
 .include ../cells/jw_clkgen.sp
 .include ../cells/jw_channel.sp
 .include ../cells/jewsa.sp
@@ -33,13 +32,18 @@ rsn sn inn 25
 
 * CLOCKS
 * The first sleep keeps both clocks running for 30 ns, then stops them high; the second stops them
-* low within 1.1 ns of en falling. Each stop and restart falls where the free clock already sits at
-* the held level, and the free clocks drive nothing but these two sources, so that nothing in the
-* bench switches while the clocks are stopped.
-xc2g c2gfree bench_clock period={tslot}
-xc500 c500free bench_clock period=2n delay=0.37n
-bc2g c2g 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c2gfree))
-bc500 c500 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c500free))
+* low within 1.1 ns of en falling. Each clock is two finite pulse trains, so that nothing in the
+* bench switches while the clocks are stopped. Unlike the other benches this one keeps pulse
+* sources: its step may grow to 1 ns through the sleeps, and the pulses' breakpoints put time points
+* on every clock edge while the clocks run. With the breakpoint-free bench_clock.sp the solver stepped
+* over the edges and the macro never woke at ss_cold (Design failures, "The sleep bench stepping
+* over its clocks").
+vc2ga c2ga 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot} 142)
+vc2gb c2gb 0 pulse(0 {vdd} 1070.5n 30p 30p {tslot/2-30p} {tslot} 90)
+vc500a c500a 0 pulse(0 {vdd} 0.37n 30p 30p 0.97n 2n 36)
+vc500b c500b 0 pulse(0 {vdd} 1070.37n 30p 30p 0.97n 2n 23)
+bc2g c2g 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c2ga) + v(c2gb))
+bc500 c500 0 v = (time > {tstop1} && time < {tstart1}) ? {vdd} : (time > {tstop2} ? 0 : v(c500a) + v(c500b))
 rc2g c2g clk2g 50
 rc500 c500 clk500 50
 

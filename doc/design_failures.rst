@@ -183,3 +183,30 @@ schematic, at the corner and bench named.
   points rejected by the truncation test on small gate charges, whose floor (chgtol, 10 fC) sat above
   most of them. The whole-macro benches and clkgen use 100 fC now, and the release counter left the
   clock generator (R19); CI took 220 CPU-minutes, still more than twice the budget (ci_budget).
+- **Skew from the bench clock's breakpoints.** The pulse sources of the bench clocks put four
+  breakpoints a clk2g period into the solver, and ngspice restarts its step at a tenth after each one.
+  On 100 ns of the macro at tt this showed a skew of 0.40 ps alternating between channels, against
+  0.06 ps in a run at reltol=1e-4, and a fifth of the time points. The benches' clocks come from
+  benches/bench_clock.sp now, a tanh-edged source with no breakpoints and the same crossings and
+  10-90 % time (0.04 ps at the same step, 0.05 ps at reltol=1e-4).
+- **A bench clock 30 ps early.** The first bench_clock.sp wrote its edge's mid-point inline in the
+  behavioural source's expression, as {delay + 15e-12}, and ngspice 45 gave a wave whose edges came
+  30 ps early. The macro's rows still held, but at 3 GS/s the trk lines then fell about one slot after
+  their clk2g edge and macro_3g gave no figure. The mid-point and the edge constant are .param lines
+  now, with a known-answer test of the crossings (tests/cases/bench_clock.sp).
+- **Channels split between two clk2g edges at 3 GS/s.** The macro checker gave each trk fall the clk2g
+  edge just before it. At 3 GS/s the lag (about 330 ps) is one slot, so with 20 ps steps some falls came
+  just after the next edge and were given it, and the word check refused the run. The checker takes the
+  common lag within a slot first (circular mean over all falls) and gives each fall the edge nearest to
+  it less that lag; a test puts channels 6 ps apart around a one-slot lag.
+- **XSPICE's trtol.** Any XSPICE device (the sequencer's bridge, the stand-in ring) makes ngspice cut
+  trtol from 7 to 1 for the whole circuit, which made the whole-macro benches' steps depend on the
+  step cap alone. They set it back with 'set xtrtol=7' (benches/macro_solver.sp, with the accuracy of
+  those settings); th_hd3, whose HD3 moved by 4.9 dB with it, keeps trtol 1.
+- **The sleep bench stepping over its clocks.** With the breakpoint-free clock source and trtol 7, the
+  sleep bench, whose step may grow to 1 ns through its 1 us sleeps, took steps longer than a clock
+  period while the clocks ran: at ss_cold the macro never woke (ready_woke 0 V in the CI run of
+  3cefb48), and at tt the current with the clocks running came out at 11 uA against 136 uA. A step
+  cap of 20 ps through 2 us would cost more than it saves, so sleep keeps its finite pulse trains,
+  whose breakpoints put a time point on every clock edge (ready_woke 1.14 V and 0.034 uA asleep at
+  ss_cold with trtol 7).
