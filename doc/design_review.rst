@@ -143,7 +143,7 @@ drawn yet), unless a record is named.
      - No .ic: the bench starts from power-down, with the common-mode track and the halted auto-zero
        of the real release sequence.
      - cmp_offset, cmp_offset_mean
-     - met: cmp_offset sigma 1.36 / 0.93 mV, mean -0.005 / -0.014 mV (tt / ss_cold, 30 samples each)
+     - met: cmp_offset sigma 1.36 / 0.92 mV, mean -0.006 / -0.017 mV (tt / ss_cold, 30 samples each)
    * - R7
      - After a long sleep the halted auto-zero stored the offsets at a drifted common mode.
      - The sequencer first holds every channel in track of the input's common mode for one clk500
@@ -172,7 +172,7 @@ drawn yet), unless a record is named.
      - The macro checker judged each channel at its own trk edge.
      - Judged on the nominal grid, clk2g edges plus one common delay; per-channel skew printed.
      - tests of the macro checker (a channel 60 ps late misses; both skew orders), project row macro_skew
-     - met: skew 0.39 / 0.56 / 0.08 ps (macro, tt / ss_cold / ff_hot); 3.02 ps worst on 16 mismatch samples (runs/macro_mismatch.rst)
+     - met: skew 0.04 / 0.56 / 0.08 ps (macro, tt / ss_cold / ff_hot; 0.39 ps at tt before the bench clock lost its breakpoints); 3.02 ps worst on 16 mismatch samples with the earlier bench clock (runs/macro_mismatch.rst); the checker gives each fall its edge by the common lag, so that a lag of one slot at 3 GS/s keeps every channel on its own edge (test)
    * - R12
      - The offset checker printed an end point that never bracketed the trip point.
      - No value unless both decisions were seen and the end lies within the bracket (0.1 mV slack).
@@ -211,9 +211,10 @@ drawn yet), unless a record is named.
      - th_hd3, cmp_offset and cmp_memory on a stand-in clock of product cells with the ring in XSPICE;
        records only as long as their rows need; .tran 20p where it holds the figures; a 100 fC
        charge tolerance in the whole-macro benches and clkgen; the release counter out of the clock
-       generator (R19).
+       generator (R19); bench clocks without solver breakpoints, trtol 7 and a 20 ps step in the
+       whole-macro benches, each setting measured against reltol=1e-4.
      - .ci/run prints its CPU time; README per-bench table
-     - not met: 220 CPU-minutes, was 303 (README's CI table; the charge tolerance of the whole-macro benches and R19 made the cut); pending as ci_budget
+     - not met: 172 CPU-minutes on 1a7377a and 149 on 3cefb48 with the same decks but sleep's (the machine's speed moved by a fifth between the two), was 220 and 303 (README's CI table, three recorded cuts); pending as ci_budget
    * - R19
      - The release counter, seven 24-device flip-flops on the 2 GHz clock, was a fifth of the
        macro's devices and ran all the time, and it counted gck: a clk2g that starts 30 ns after en

@@ -29,46 +29,54 @@ up and times the ring's release on clk500.
 ## Results
 
 All figures below are from the schematics with estimated wire loads (no layout is drawn yet), made by
-`.ci/run` on a clean clone of commit `55c28c1` (its `signoff run` of `signoff/jewsa.toml` and
+`.ci/run` on a clean clone of commit `1a7377a` (its `signoff run` of `signoff/jewsa.toml` and
 `signoff/jewsa_cross.toml`, 2026-12-21). The sequencer runs as d_cosim in Icarus in every macro bench,
 so it draws no supply current. cmp_offset, cmp_memory and th_hd3 take their channels' clocks from the
 product's clock gate and per-channel drivers, with the ring in XSPICE (`benches/standin_clock.sp`);
 against the whole clock generator this gave -0.055 against -0.037 mV of nominal offset at tt with
 these cells (`benches/blocks/cmp_offset_full.sp`, 2026-12-21), and -47.6 against -47.2 dBc of HD3 at
-ss_cold on the earlier cells with 150 uA followers. The whole-macro benches (macro, macro_3g, wake,
-sleep) and clkgen run with a 100 fC charge tolerance (CI cost, below).
+ss_cold on the earlier cells with 150 uA followers. The benches' clocks have tanh edges and no solver
+breakpoints (`benches/bench_clock.sp`; sleep keeps pulse sources), and the whole-macro benches and
+clkgen take the solver settings of `benches/macro_solver.sp`, which gives their accuracy (CI cost,
+below).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Track-and-hold bandwidth (th_ac) | >= 3 GHz | 5.84 | 5.03 | 6.22 | met |
-| Held-sample HD3, 200 mV at 1.72 GHz (th_hd3) | <= -45 dBc | -52.4 | -49.1 | -54.0 | met |
-| Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= -45 dBc | | -49.2 / -52.7 | -53.9 / -54.8 | met |
-| Worst device voltage in jw_th, CM 0.20 V (th_hd3, project row) | <= 1.32 V | 1.258 | 1.224 | 1.317 | met |
-| Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= 1.32 V | 1.256 / 1.260 | 1.224 / 1.224 | 1.315 / 1.318 | met |
-| Offset after auto-zero, 30 samples from power-down (cmp_offset) | <= 2 mV sigma | 1.36 | 0.93 | | met |
-| Mean offset, same samples (cmp_offset, project row) | +-0.5 mV | -0.005 | -0.014 | | met |
-| Offset before auto-zero, reported (cmp_offset) | | 4.76 | 3.09 | | reported |
-| Offset law error, 30 samples (oos_law, project row) | <= 1 mV at 3 sigma | 0.52 | | | met |
-| Storage memory of the last decision and the wake level (cmp_memory, project row) | <= 0.1 mV | 0.035 | 0.026 | 0.044 | met |
+| Held-sample HD3, 200 mV at 1.72 GHz (th_hd3) | <= -45 dBc | -52.2 | -51.1 | -54.1 | met |
+| Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= -45 dBc | | -50.3 / -52.2 | -54.0 / -54.0 | met |
+| Worst device voltage in jw_th, CM 0.20 V (th_hd3, project row) | <= 1.32 V | 1.258 | 1.223 | 1.316 | met |
+| Same at CM 0.18 / 0.22 V (th_hd3, project row) | <= 1.32 V | 1.256 / 1.260 | 1.223 / 1.223 | 1.315 / 1.318 | met |
+| Offset after auto-zero, 30 samples from power-down (cmp_offset) | <= 2 mV sigma | 1.36 | 0.92 | | met |
+| Mean offset, same samples (cmp_offset, project row) | +-0.5 mV | -0.006 | -0.017 | | met |
+| Offset before auto-zero, reported (cmp_offset) | | 4.77 | 3.10 | | reported |
+| Offset law error, 30 samples (oos_law, project row) | <= 1 mV at 3 sigma | 0.50 | | | met |
+| Storage memory of the last decision and the wake level (cmp_memory, project row) | <= 0.1 mV | 0.035 | 0.027 | 0.041 | met |
 | Decisions missed, 2 GS/s, 18 mV (macro) | 0 | 0 | 0 | 0 | met |
-| Decisions judged (macro) | >= 400 | 441 | 441 | 442 | met |
-| Worst channel skew on the nominal grid (macro, project row) | <= 5 ps | 0.39 | 0.56 | 0.08 | met |
+| Decisions judged (macro) | >= 400 | 441 | 441 | 441 | met |
+| Worst channel skew on the nominal grid (macro, project row) | <= 5 ps | 0.04 | 0.56 | 0.08 | met |
 | Enable to first valid decision, worst of two wakes (wake) | <= 50 ns | 38.0 | 38.2 | 37.9 | met, open until the sequencer runs on transistors |
-| Power-down current, clocks stopped (sleep) | <= 10 uA | 0.13 | 0.03 | 4.56 | met, open until the sequencer runs on transistors |
+| Power-down current, clocks stopped (sleep) | <= 10 uA | 0.13 | 0.03 | 4.57 | met, open until the sequencer runs on transistors |
 | ready low through a sleep whose clocks stop 1.1 ns after en (sleep, project row) | <= 0.1 V | 0 | 0 | 0 | met |
 | ready rose in the wake between the sleeps (sleep, project row) | >= 1.0 V | 1.20 | 1.14 | 1.26 | met |
-| Active power at 2 GS/s (macro) | <= 14 mW | 10.05 | 8.56 | 11.76 | met |
+| Active power at 2 GS/s (macro) | <= 14 mW | 10.05 | 8.55 | 11.83 | met |
 | Pulses per channel cycle on every phase line (clkgen) | exactly 1 | 1 | 1 | 1 | met |
 | Stretch: decisions missed at 3 GS/s (macro_3g) | 0 | 0 | | | met |
-| Worst device voltage in jw_th at ss_hv_cold / fs_hv_hot (jewsa_cross, project row) | <= 1.32 V | | | | 1.337 / 1.328, open |
+| Worst device voltage in jw_th at ss_hv_cold / fs_hv_hot (jewsa_cross, project row) | <= 1.32 V | | | | 1.339 / 1.328, open |
 | Model agreement, sequencer bench and flow | | | | | not built |
 
 The wake's worst case is the wake whose clk2g starts 30 ns after en; the other takes 35 ns. HD3 at
-ss_cold is 2.3 dB lower than in the run of `665f8d5` (-51.4 dBc); between the two runs the stand-in
-clock followed the clock generator, its gck load falling by a third and its release moving by two gck
-edges. Either change alone gave -51.7 and -51.9 dBc at ss_cold (runs of the stand-in with the earlier
-release or the earlier load, 2026-12-21), and leaving the record's first held sample out gave -49.7 dBc,
-so neither one cause nor the start of the record explains it; it is not traced yet. The
+ss_cold moves with the bench and the solver more than the other figures: -51.4 dBc in the run of
+`665f8d5`, -49.1 dBc in that of `55c28c1` after the stand-in clock followed the release and load of
+the clock generator (neither change alone explained it), and -51.1 dBc here with the tanh-edged clock.
+At tt the same bench gave -52.15 dBc here, -52.49 dBc with the edge constant rounded to 7.28, -52.38
+dBc with pulse clocks and -52.25 dBc at reltol=1e-4 with either clock, and -57.1 or -53.8 dBc with
+trtol 7 or a 100 fC charge tolerance, which is why th_hd3 keeps ngspice's defaults (runs of
+2026-12-21): with 16 samples of a 1.72 GHz tone, a tenth of a picosecond of sampling instant is
+0.2 mV, half the size of the third harmonic. The row holds by 5.3 dB at its worst (CM 0.18 V,
+ss_cold). The skew at tt fell from 0.39 to 0.04 ps with the
+breakpoint-free clock (the pulse sources' breakpoints had shifted alternate channels); at ss_cold it
+stays 0.56 ps. The
 first planted circuit fault (`tests/faults/cmp_halt_switch_on_pulse.patch`, the storage's halt switches
 wired to the auto-zero pulse) is caught by memory_mv. Every block's short bench was also run at eight
 crossed corners (`runs/crossed_corners.rst`); only the track-and-hold's stress rule failed there, at the
@@ -82,34 +90,51 @@ and 38.20 to 38.22 ns at ss_cold. Everything that is not met or not built yet st
 
 `.ci/run` prints, after the sign-off, each configuration's runs and minutes (`benches/cpu_table.py`,
 from the run folders that signoff leaves; one thread a run, so a run's time is its CPU time while it
-has a core), and at its end the CPU time of everything it ran. The run of `55c28c1` on 8 cores, alone
-on the machine, against the run of `665f8d5`:
+has a core), and at its end the CPU time of everything it ran. Runs on clean clones on 8 cores, alone
+on the machine (2026-12-21):
 
-| Bench | Runs | CPU-minutes | Before (`665f8d5`) |
-|---|---|---|---|
-| macro | 3 | 64.0 | 111.9 |
-| cmp_offset | 60 | 41.7 | 36.1 |
-| th_hd3 | 9 | 27.8 | 25.1 |
-| wake | 3 | 18.4 | 38.4 |
-| macro_3g | 1 | 17.3 | 31.0 |
-| sleep | 3 | 15.9 | 32.9 |
-| clkgen | 3 | 12.4 | 15.7 |
-| th_hd3 (jewsa_cross) | 2 | 7.1 | 5.0 |
-| cmp_memory | 3 | 5.7 | 4.3 |
-| th_ac | 3 | 3.0 | 2.8 |
-| all | 90 | 213.2 | 303.2 |
+| Bench | Runs | `1a7377a` | `3cefb48` | `55c28c1` | `665f8d5` |
+|---|---|---|---|---|---|
+| macro | 3 | 43.4 | 35.0 | 64.0 | 111.9 |
+| cmp_offset | 60 | 42.7 | 32.2 | 41.7 | 36.1 |
+| th_hd3 | 9 | 33.4 | 29.5 | 27.8 | 25.1 |
+| sleep | 3 | 18.5 | (7.2, failed) | 15.9 | 32.9 |
+| wake | 3 | 16.8 | 13.2 | 18.4 | 38.4 |
+| macro_3g | 1 | 10.0 | 8.5 | 17.3 | 31.0 |
+| clkgen | 3 | 8.1 | 6.6 | 12.4 | 15.7 |
+| th_hd3 (jewsa_cross) | 2 | 6.2 | 5.0 | 7.1 | 5.0 |
+| cmp_memory | 3 | 4.7 | 3.8 | 5.7 | 4.3 |
+| th_ac | 3 | 3.9 | 3.6 | 3.0 | 2.8 |
+| all | 90 | 187.6 | 144.5 | 213.2 | 303.2 |
+| `times` of all `.ci/run` ran | | 172 | 149 | 220 | 303 |
 
-Everything `.ci/run` ran took 220 CPU-minutes (219 user, 1 system) and 2182 s of wall time. That is
-still more than twice the review's budget of 100 CPU-minutes (R18), which stands in `signoff/pending`
-as `ci_budget`. ngspice's own account of the first 100 ns of the macro at tt (before the changes below)
-put 91 % of the time in evaluating the 983 PSP devices, at about 3.5 Newton iterations a time point,
-with a fifth of the time points rejected by the truncation test on small gate charges. Two changes cut
-the whole-macro benches by about 45 %: a 100 fC charge tolerance in those decks and clkgen (a third
-fewer iterations; against a run at reltol=1e-4 the held samples moved by at most 0.11 mV and the edges
-by 0.8 ps, on the earlier clock generator), and the release counter's seven flip-flops moved out of the
-clock generator into the sequencer's count (R19), which leaves 813 PSP devices in the macro; the wake's run is also 10 ns shorter. The
-single-channel benches keep the default tolerance and grew a little with the later release (cmp_offset
-34 ns a run, was 33).
+`3cefb48` and `1a7377a` hold the same decks but sleep's, yet every bench took 20 to 33 % longer in the
+later run: the machine's speed moved by that much within the hour, so a single run's minutes carry
+that spread. In the earlier run of `3cefb48` the sleep bench's clocks went unresolved (design failures);
+its time is not a valid one.
+
+What the cuts were, each measured in solver iterations on one run at tt (ngspice's rusage), which the
+machine's speed does not move:
+
+- First, th_hd3, cmp_offset and cmp_memory on the stand-in clock, which paid for the longer cmp_offset
+  and wake that the storage's fixes asked for (310 to 303 CPU-minutes).
+- Second, a 100 fC charge tolerance in the whole-macro benches and the release counter's seven
+  flip-flops moved out of the clock generator into the sequencer (R19): 303 to 220.
+- Third (this run), the settings of `benches/macro_solver.sp` and `benches/bench_clock.sp`: half the
+  iterations on the first 100 ns of the macro (47.8 to 23.8 thousand), 41 % fewer on a cmp_offset
+  sample and 37 % fewer on cmp_memory with the 100 fC charge tolerance, 16 % fewer on sleep (trtol 7),
+  8 % fewer on th_hd3 (the tanh clock alone: its HD3 needs trtol 1 and the default charge
+  tolerance). 220 to 149 and 172 CPU-minutes in the two runs above.
+
+Still more than the review's budget of 100 CPU-minutes (R18), which stands in `signoff/pending` as
+`ci_budget`. What limits it: 91 % of a run is the evaluation of the PSP devices, at 7 to 10 us a
+device and Newton iteration on this machine, and each row's record is as short as the row allows
+(512 decisions after a wake for the macro, 30 samples at two corners for the offset, 16 held samples
+at nine corner and common-mode points for HD3). The macro holds 813 PSP devices, 478 of them in the
+clock generator; at a 25 ps step the skew moved to 0.42 ps and the sampling edges by 8.6 ps against
+a 10 ps step, and a reltol of 3e-3 saved 1 % of the iterations. What is left is the circuit: a
+leaner clock generator (its seven 24-device flip-flops and four 40-device auto-zero cells) would cut
+the whole-macro benches and, through the stand-in clock's drivers, th_hd3 and cmp_offset.
 
 ## Commands
 
@@ -145,7 +170,7 @@ tt and ss_cold and writes `runs/macro_mismatch.rst`; `signoff sim benches/blocks
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE block a file; leaves are listed in `signoff/jewsa.toml`, parents (`jw_clkgen`, `jw_channel`, `jewsa`) are included by the decks |
-| `benches/` | the sign-off decks, their checkers (`*_check.py`, `rawfile.py`), the d_cosim wrapper, the stand-in clock of the single-channel benches (`standin_clock.sp`), the CPU table (`cpu_table.py`), block benches and the crossed-corner configuration in `benches/blocks/`, the mismatch record in `benches/mc/` |
+| `benches/` | the sign-off decks, their checkers (`*_check.py`, `rawfile.py`), the d_cosim wrapper, the stand-in clock of the single-channel benches (`standin_clock.sp`), the benches' clock source (`bench_clock.sp`), the whole-macro benches' solver settings (`macro_solver.sp`), the CPU table (`cpu_table.py`), block benches and the crossed-corner configuration in `benches/blocks/`, the mismatch record in `benches/mc/` |
 | `rtl/` | the sequencer |
 | `signoff/` | the configuration (`jewsa.toml`), the crossed-corner rows (`jewsa_cross.toml`), the locked limits and `pending` |
 | `runs/` | records made outside CI: the offset law's attempts, the crossed corners, the mismatch runs of the macro and wake |
