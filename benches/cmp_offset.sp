@@ -3,9 +3,10 @@
 .include standin_clock.sp
 .include ../cells/jw_channel.sp
 .option klu
-* chgtol 100 fC (10 fC by default): on mismatch sample 1 at tt (2026-12-21) it took 41 % fewer solver
-* iterations, and against a run at reltol=1e-4 the offset moved by 0.0005 mV and the offset law's
-* error by 0.009 mV. trtol stays at 1, where ngspice puts it for the XSPICE ring.
+* chgtol 100 fC (10 fC by default): on mismatch sample 1 at tt (2026-12-21) it took 31 % fewer solver
+* iterations, 41 % with the tanh clock, and against a run of that clock at reltol=1e-4 the offset
+* moved by 0.0005 mV and the offset law's error by 0.009 mV. trtol stays at 1, where ngspice puts it
+* for the XSPICE ring.
 .option chgtol=1e-13
 
 .param cm = 0.2

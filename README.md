@@ -122,7 +122,8 @@ machine's speed does not move:
   flip-flops moved out of the clock generator into the sequencer (R19): 303 to 220.
 - Third (this run), the settings of `benches/macro_solver.sp` and `benches/bench_clock.sp`: half the
   iterations on the first 100 ns of the macro (47.8 to 23.8 thousand), 41 % fewer on a cmp_offset
-  sample and 37 % fewer on cmp_memory with the 100 fC charge tolerance, 16 % fewer on sleep (trtol 7),
+  sample (31 % with the 100 fC charge tolerance alone, the rest from the tanh clock) and 37 % fewer
+  on cmp_memory with that tolerance, 16 % fewer on sleep (trtol 7),
   8 % fewer on th_hd3 (the tanh clock alone: its HD3 needs trtol 1 and the default charge
   tolerance). 220 to 149 and 172 CPU-minutes in the two runs above.
 
