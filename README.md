@@ -93,24 +93,25 @@ from the run folders that signoff leaves; one thread a run, so a run's time is i
 has a core), and at its end the CPU time of everything it ran. Runs on clean clones on 8 cores, alone
 on the machine (2026-12-21):
 
-| Bench | Runs | `1a7377a` | `3cefb48` | `55c28c1` | `665f8d5` |
-|---|---|---|---|---|---|
-| macro | 3 | 43.4 | 35.0 | 64.0 | 111.9 |
-| cmp_offset | 60 | 42.7 | 32.2 | 41.7 | 36.1 |
-| th_hd3 | 9 | 33.4 | 29.5 | 27.8 | 25.1 |
-| sleep | 3 | 18.5 | (7.2, failed) | 15.9 | 32.9 |
-| wake | 3 | 16.8 | 13.2 | 18.4 | 38.4 |
-| macro_3g | 1 | 10.0 | 8.5 | 17.3 | 31.0 |
-| clkgen | 3 | 8.1 | 6.6 | 12.4 | 15.7 |
-| th_hd3 (jewsa_cross) | 2 | 6.2 | 5.0 | 7.1 | 5.0 |
-| cmp_memory | 3 | 4.7 | 3.8 | 5.7 | 4.3 |
-| th_ac | 3 | 3.9 | 3.6 | 3.0 | 2.8 |
-| all | 90 | 187.6 | 144.5 | 213.2 | 303.2 |
-| `times` of all `.ci/run` ran | | 172 | 149 | 220 | 303 |
+| Bench | Runs | `1a7377a` | `3cefb48` | `55c28c1` |
+|---|---|---|---|---|
+| macro | 3 | 43.4 | 35.0 | 64.0 |
+| cmp_offset | 60 | 42.7 | 32.2 | 41.7 |
+| th_hd3 | 9 | 33.4 | 29.5 | 27.8 |
+| sleep | 3 | 18.5 | (7.2, failed) | 15.9 |
+| wake | 3 | 16.8 | 13.2 | 18.4 |
+| macro_3g | 1 | 10.0 | 8.5 | 17.3 |
+| clkgen | 3 | 8.1 | 6.6 | 12.4 |
+| th_hd3 (jewsa_cross) | 2 | 6.2 | 5.0 | 7.1 |
+| cmp_memory | 3 | 4.7 | 3.8 | 5.7 |
+| th_ac | 3 | 3.9 | 3.6 | 3.0 |
+| all | 90 | 187.6 | 144.5 | 213.2 |
+| `times` of all `.ci/run` ran | | 172 | 149 | 220 |
 
 `3cefb48` and `1a7377a` hold the same decks but sleep's, yet every bench took 20 to 33 % longer in the
 later run: the machine's speed moved by that much within the hour, so a single run's minutes carry
-that spread. In the earlier run of `3cefb48` the sleep bench's clocks went unresolved (design failures);
+that spread; the run of `991d99d`, with the same decks as `1a7377a`, took 182 CPU-minutes and 1943 s.
+In the earlier run of `3cefb48` the sleep bench's clocks went unresolved (design failures);
 its time is not a valid one.
 
 What the cuts were, each measured in solver iterations on one run at tt (ngspice's rusage), which the
@@ -119,7 +120,8 @@ machine's speed does not move:
 - First, th_hd3, cmp_offset and cmp_memory on the stand-in clock, which paid for the longer cmp_offset
   and wake that the storage's fixes asked for (310 to 303 CPU-minutes).
 - Second, a 100 fC charge tolerance in the whole-macro benches and the release counter's seven
-  flip-flops moved out of the clock generator into the sequencer (R19): 303 to 220.
+  flip-flops moved out of the clock generator into the sequencer (R19): 303 to 220 (the run of
+  `665f8d5` before it had taken 303 CPU-minutes, macro 112 and wake 38 of them).
 - Third (this run), the settings of `benches/macro_solver.sp` and `benches/bench_clock.sp`: half the
   iterations on the first 100 ns of the macro (47.8 to 23.8 thousand), 41 % fewer on a cmp_offset
   sample (31 % with the 100 fC charge tolerance alone, the rest from the tanh clock) and 37 % fewer
