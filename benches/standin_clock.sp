@@ -81,10 +81,15 @@ adac [dsync dcm dcmb drun q0 q1 q2 q3 ddclk] [sync cm cmb run p0 p1 p2 p3 dclk] 
 xring clk2g rc_run gck ckn cm run p0 p1 p2 p3 dclk vdd vss bench_ring
 xpulse0 p0 ckn cm trk trkb vdd vss jw_pulse
 xlclk0 p2 run lclk vdd vss jw_and
-xazeq0 p3 gck run az azb eq vdd vss jw_azeq
-* the seven flip-flop clocks on gck (ring, word clock, synchroniser) and the three other
-* channels' pulse, latch-clock and auto-zero gates on the shared lines
-cgck gck vss 105f
+xph2 p2 gck l2 vdd vss jw_phase
+xph3 p3 gck l3 vdd vss jw_phase
+xazeq0 p3 l3 l2 gck run az azb eq vdd vss jw_azeq
+* the seven flip-flop clocks on gck (ring, word clock, synchroniser), the other two phase
+* latches and the three other channels' pulse, latch-clock and auto-zero gates on the shared
+* lines, and the neighbours' gates on l2 and l3
+cgck gck vss 100f
+cl2 l2 vss 8f
+cl3 l3 vss 6f
 cckn ckn vss 80f
 ccm cm vss 15f
 crun run vss 40f
@@ -103,10 +108,14 @@ xlclk0 p2 run lclk0 vdd vss jw_and
 xlclk1 p3 run lclk1 vdd vss jw_and
 xlclk2 p0 run lclk2 vdd vss jw_and
 xlclk3 p1 run lclk3 vdd vss jw_and
-xazeq0 p3 gck run az0 azb0 eq0 vdd vss jw_azeq
-xazeq1 p0 gck run az1 azb1 eq1 vdd vss jw_azeq
-xazeq2 p1 gck run az2 azb2 eq2 vdd vss jw_azeq
-xazeq3 p2 gck run az3 azb3 eq3 vdd vss jw_azeq
+xph0 p0 gck l0 vdd vss jw_phase
+xph1 p1 gck l1 vdd vss jw_phase
+xph2 p2 gck l2 vdd vss jw_phase
+xph3 p3 gck l3 vdd vss jw_phase
+xazeq0 p3 l3 l2 gck run az0 azb0 eq0 vdd vss jw_azeq
+xazeq1 p0 l0 l3 gck run az1 azb1 eq1 vdd vss jw_azeq
+xazeq2 p1 l1 l0 gck run az2 azb2 eq2 vdd vss jw_azeq
+xazeq3 p2 l2 l1 gck run az3 azb3 eq3 vdd vss jw_azeq
 * the seven flip-flop clocks on gck (ring, word clock, synchroniser)
 cgck gck vss 75f
 .ends quad_clock

@@ -1,20 +1,4 @@
-.subckt jw_azeq p gck run az azb eq vdd vss
-
-* ENABLE LATCH
-* transparent while gck is low. p (the channel's equalise slot) moves while gck is
-* high, so the latch holds a settled level through the whole high half.
-xp0 gckb gck vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn0 gckb gck vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp1a l1 p vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp1b lb gck l1 vdd sg13_lv_pmos w=1u l=0.13u
-xn1b lb gckb l2 vss sg13_lv_nmos w=0.5u l=0.13u
-xn1a l2 p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp2 l lb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn2 l lb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp3a k1 l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xp3b lb gckb k1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xn3b lb gck k2 vss sg13_lv_nmos w=0.3u l=0.13u
-xn3a k2 l vss vss sg13_lv_nmos w=0.3u l=0.13u
+.subckt jw_azeq p l lprev gck run az azb eq vdd vss
 
 * START DELAY
 * The latch clock falls about 250 ps before gck rises. The reset's kick on the latch
@@ -47,14 +31,19 @@ xp6 azb az vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn6 azb az vss vss sg13_lv_nmos w=1u l=0.13u
 
 * EQUALISE
-* eq = p or (gck and l) or not run. The hold pair stays shorted over the auto-zero and is
-* released three gates after the clock's gb rises, while trk rises six after it; an OR
-* after az put eq level with trk and cut the track by 80 ps at ss_cold. n5 is separate
-* so that az's narrow n4 pulse carries no extra load.
+* eq = p or (gck and (l or lprev)) or not run. lprev is the decision slot's phase, latched, so
+* the hold pair is shorted from the clock edge that ends the decision slot, once the latch has
+* taken its input, and stays shorted over the auto-zero. The preamplifier then has about 600 ps
+* to forget the sample before az, where it had 360 ps from the equalise slot's own phase. eq is
+* released three gates after the clock's gb rises, while trk rises six after it; an OR after az
+* put eq level with trk and cut the track by 80 ps at ss_cold. n5 is separate so that az's narrow
+* n4 pulse carries no extra load.
 xp11a n5 gck vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp11b n5 l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp11b n5 l n5a vdd sg13_lv_pmos w=2u l=0.13u
+xp11c n5a lprev vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn11a n5 gck n11 vss sg13_lv_nmos w=2u l=0.13u
 xn11b n11 l vss vss sg13_lv_nmos w=2u l=0.13u
+xn11c n11 lprev vss vss sg13_lv_nmos w=2u l=0.13u
 xp7 pb p vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn7 pb p vss vss sg13_lv_nmos w=0.5u l=0.13u
 * each NMOS three times a 1u inverter's, for the 1u eq switch and about 10 fF of wire

@@ -43,16 +43,24 @@ xlclk1 p3 run lclk1 vddc vss jw_and
 xlclk2 p0 run lclk2 vddc vss jw_and
 xlclk3 p1 run lclk3 vddc vss jw_and
 
+* PHASE LATCHES
+* Each ring phase retimed to the falling clock edge. l3 serves channel 0's auto-zero and
+* equalise and channel 1's early equalise, and so on round the ring.
+xph0 p0 gck l0 vddc vss jw_phase
+xph1 p1 gck l1 vddc vss jw_phase
+xph2 p2 gck l2 vddc vss jw_phase
+xph3 p3 gck l3 vddc vss jw_phase
+
 * AUTO-ZERO AND EQUALISE
-* Channel i equalises in slot i+3 and auto-zeroes in the clock's high half of the slot
-* after it, while the hold pair is still shorted. By then the latch has been reset for
-* about 300 ps and the preamplifier has recovered from the decision's kick, so neither
-* is stored. Every hold pair is shorted and every comparator auto-zeroes while the ring
-* is halted, at the common mode that the track left.
-xazeq0 p3 gck run az0 azb0 eq0 vddc vss jw_azeq
-xazeq1 p0 gck run az1 azb1 eq1 vddc vss jw_azeq
-xazeq2 p1 gck run az2 azb2 eq2 vddc vss jw_azeq
-xazeq3 p2 gck run az3 azb3 eq3 vddc vss jw_azeq
+* Channel i equalises from the clock edge that ends its decision slot (i+2) to the middle of
+* slot i+4, and auto-zeroes in the later part of that last high half, while the hold pair is
+* still shorted. By then the latch has been reset for about 300 ps and the preamplifier has
+* forgotten the sample, so neither is stored. Every hold pair is shorted and every comparator
+* auto-zeroes while the ring is halted, at the common mode that the track left.
+xazeq0 p3 l3 l2 gck run az0 azb0 eq0 vddc vss jw_azeq
+xazeq1 p0 l0 l3 gck run az1 azb1 eq1 vddc vss jw_azeq
+xazeq2 p1 l1 l0 gck run az2 azb2 eq2 vddc vss jw_azeq
+xazeq3 p2 l2 l1 gck run az3 azb3 eq3 vddc vss jw_azeq
 
 * WIRE LOADS
 * estimates before layout at about 0.2 fF/um; the four channels' lines are
@@ -67,6 +75,10 @@ cwp0 p0 vss 3f
 cwp1 p1 vss 3f
 cwp2 p2 vss 3f
 cwp3 p3 vss 3f
+cwl0 l0 vss 4f
+cwl1 l1 vss 4f
+cwl2 l2 vss 4f
+cwl3 l3 vss 4f
 cwtrk0 trk0 vss 8f
 cwtrk1 trk1 vss 8f
 cwtrk2 trk2 vss 8f

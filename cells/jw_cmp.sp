@@ -1,43 +1,32 @@
 .subckt jw_cmp op on az azb lclk vbn vrl dout vdda vss
 
 * PREAMPLIFIER
-* 320 uA tail, 10 uA per um of the bias diode
-xpt tail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8
-* L = 0.3u keeps clear of the halo Vth rise at short L, so the tail keeps its VDsat at ff_hot.
-* The wide pair runs near weak inversion, which keeps the gain at a 350 mV load drop.
-xpp an op tail vss sg13_lv_nmos w=48u l=0.3u ng=12
-xpn ap on tail vss sg13_lv_nmos w=48u l=0.3u ng=12
-* about 2.4 kohm, input to latch gain 2.7 to 3.7 from ff_hot to ss_cold
-xrp vdda an vss rppd w=1u l=9u
-xrn vdda ap vss rppd w=1u l=9u
+* The auto-zero stores what the output holds at az, so the output must forget the last sample
+* within the 600 ps from eq to az: to 0.5 % at ss_cold. The load and a short, narrow pair set
+* its time constant near 100 ps, with the follower's own pole ahead of it. The pair's offset is
+* stored with the rest, so its area does not matter; its gate is the followers' load.
+* 640 uA tail, 10 uA per um of the bias diode
+xpt tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=16
+xpp an op tail vss sg13_lv_nmos w=24u l=0.13u ng=6
+xpn ap on tail vss sg13_lv_nmos w=24u l=0.13u ng=6
+* about 1.2 kohm, the same 380 mV drop as before at twice the current; input to latch gain
+* 2.1 to 2.9 from ff_hot to ss_cold
+xrp vdda an vss rppd w=1u l=4.5u
+xrn vdda ap vss rppd w=1u l=4.5u
 
 * OFFSET STORAGE
-* about 250 fF, top plate on the floating latch input; (R_L + R_sw) C_C stays near 0.9 ns at ss_cold
+* about 250 fF, top plate on the floating latch input
 xcp xp ap cap_cmim w=13u l=13u
 xcn xn an cap_cmim w=13u l=13u
-* The pulse switches close about 2 % of the stored error in each az pulse. The preamplifier
-* is still settling from the previous sample and the latch from its decision when az rises,
-* so a larger share stores more of both.
-xswp xp azb vrl vdda sg13_lv_pmos w=0.3u l=0.5u
-xswn xn azb vrl vdda sg13_lv_pmos w=0.3u l=0.5u
-* The halt switches close only while az stays high, so the halted ring clears the stored
-* error within a few time constants.
-xshp xp azlb vrl vdda sg13_lv_pmos w=6u l=0.13u ng=2
-xshn xn azlb vrl vdda sg13_lv_pmos w=6u l=0.13u ng=2
-
-* HALT DETECTOR
-* azlb falls once az has stayed high for about 1 ns (0.9 to 1.6 ns over the corners).
-* A 250 ps pulse lifts azd to about 0.3 V, well short of the NAND threshold.
-xdi1p azi az vdda vdda sg13_lv_pmos w=1u l=0.13u
-xdi1n azi az vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdi2p azr azi vdda vdda sg13_lv_pmos w=2u l=0.13u
-xdi2n azr azi vss vss sg13_lv_nmos w=1u l=0.13u
-xrd azr azd vss rppd w=0.5u l=19u
-xcd azd vss cap_cmim w=8u l=8u
-xnd1 azlb az nd vss sg13_lv_nmos w=1u l=0.13u
-xnd2 nd azd vss vss sg13_lv_nmos w=1u l=0.13u
-xpd1 azlb az vdda vdda sg13_lv_pmos w=1u l=0.13u
-xpd2 azlb azd vdda vdda sg13_lv_pmos w=1u l=0.13u
+* The same switches serve the auto-zero pulse and the halted ring. Each pulse closes about a
+* third of the stored error through the switch and the load, so the store follows a new offset
+* or common mode within a few cycles, and the halted auto-zero settles long before release.
+xshp xp azb vrl vdda sg13_lv_pmos w=6u l=0.13u ng=2
+xshn xn azb vrl vdda sg13_lv_pmos w=6u l=0.13u ng=2
+* half-size dummies on the complementary pulse take back the channel charge that each switch
+* leaves on its latch input as it opens
+xsdp xp az xp vdda sg13_lv_pmos w=3u l=0.13u
+xsdn xn az xn vdda sg13_lv_pmos w=3u l=0.13u
 
 * STRONGARM LATCH
 xlt ls lclk vss vss sg13_lv_nmos w=16u l=0.13u ng=8
@@ -51,20 +40,22 @@ xcpp sn rn vdda vdda sg13_lv_pmos w=6u l=0.13u ng=3
 xcpn rn sn vdda vdda sg13_lv_pmos w=6u l=0.13u ng=3
 
 * RESET
-xrsp sn lclk vdda vdda sg13_lv_pmos w=1u l=0.13u
-xrsn rn lclk vdda vdda sg13_lv_pmos w=1u l=0.13u
-xrdp dp lclk vdda vdda sg13_lv_pmos w=1u l=0.13u
-xrdn dn lclk vdda vdda sg13_lv_pmos w=1u l=0.13u
+* The reset must be over before az, so that no part of the decision is stored: 3u and 2u lift
+* sn, rn, dp and dn within about 160 ps of lclk falling at ss_cold, against 260 ps with 1u.
+xrsp sn lclk vdda vdda sg13_lv_pmos w=3u l=0.13u
+xrsn rn lclk vdda vdda sg13_lv_pmos w=3u l=0.13u
+xrdp dp lclk vdda vdda sg13_lv_pmos w=2u l=0.13u
+xrdn dn lclk vdda vdda sg13_lv_pmos w=2u l=0.13u
 * The equalisers make the reset symmetric, so that its kick on the floating inputs does not
 * depend on the decision. dp and dn start near vss, where only the NMOS pair conducts.
 * Each equaliser is two devices in opposite orientation: one multi-finger device puts
 * unequal junctions on its two ends, which gave 0.8 mV of systematic offset.
-xeqs1 sn lclk rn vdda sg13_lv_pmos w=2u l=0.13u
-xeqs2 rn lclk sn vdda sg13_lv_pmos w=2u l=0.13u
-xeqd1 dp lclk dn vdda sg13_lv_pmos w=1u l=0.13u
-xeqd2 dn lclk dp vdda sg13_lv_pmos w=1u l=0.13u
-xeqn1 dp lclkb dn vss sg13_lv_nmos w=1u l=0.13u
-xeqn2 dn lclkb dp vss sg13_lv_nmos w=1u l=0.13u
+xeqs1 sn lclk rn vdda sg13_lv_pmos w=3u l=0.13u
+xeqs2 rn lclk sn vdda sg13_lv_pmos w=3u l=0.13u
+xeqd1 dp lclk dn vdda sg13_lv_pmos w=2u l=0.13u
+xeqd2 dn lclk dp vdda sg13_lv_pmos w=2u l=0.13u
+xeqn1 dp lclkb dn vss sg13_lv_nmos w=2u l=0.13u
+xeqn2 dn lclkb dp vss sg13_lv_nmos w=2u l=0.13u
 xlip lclkb lclk vdda vdda sg13_lv_pmos w=1u l=0.13u
 xlin lclkb lclk vss vss sg13_lv_nmos w=1u l=0.13u
 
