@@ -108,3 +108,48 @@ class Macro:
                 instant = self.edges[edge - (5 - channel)] + 35e-12
                 count += abs(self.input(instant + self.delay)) >= level
         return count
+
+
+class Storage:
+    """Channel 0 of the cmp_memory bench with an offset storage that each auto-zero pulse moves a share
+    step of the way toward share times the sample just decided. The stored value, at the input,
+    starts at start and subtracts from every later sample; the latch inputs carry gain times the
+    result, plus kept times the sign of the decision before (a memory outside the storage). wake[k]
+    adds to the k-th probe cycle after ready alone."""
+
+    cycle = 4 * SLOT
+
+    def __init__(self, step=1 / 3, share=0.0, start=0.0, kept=0.0, wake=(0.0, 0.0), gain=3.0,
+                 alternating=24, held=22, swing=18e-3, probe=0.5e-3, ready=3e-9, time_step=2e-12):
+        pattern = [probe + swing, probe, probe - swing, probe]
+        self.values = np.array([pattern[cycle % 4] for cycle in range(alternating)] + [probe + swing] * held)
+        self.stored = np.zeros(len(self.values))
+        latch = np.zeros(len(self.values))
+        stored, previous, probes = start, 1, 0
+        for cycle, value in enumerate(self.values):
+            self.stored[cycle] = stored
+            error = -stored + kept * previous
+            if value == probe:
+                if probes < len(wake):
+                    error += wake[probes]
+                probes += 1
+            latch[cycle] = gain * (value + error)
+            previous = 1 if latch[cycle] > 0 else -1
+            stored += step * (share * value - stored)
+
+        begins = ready + 100e-12 + self.cycle * np.arange(len(self.values))
+        samples, decisions = begins + SLOT, begins + 2 * SLOT
+        self.time = np.arange(0, begins[-1] + self.cycle, time_step)
+        # the input changes while the cycle before decides, and the held sample stays until the next
+        changed = np.clip(np.searchsorted(begins - SLOT, self.time, side="right") - 1, 0, None)
+        sampled = np.searchsorted(samples, self.time, side="right") - 1
+        holding = sampled >= 0
+        sampled = np.clip(sampled, 0, None)
+        held = np.where(holding, self.values[sampled], 0.0)
+        inputs = np.where(holding & (self.time < decisions[sampled] + SLOT / 2), latch[sampled], 0.0)
+        self.waves = {"time": self.time, "v(ready)": square(self.time, [ready], []),
+                      "v(inp)": 0.2 + self.values[changed] / 2, "v(inn)": 0.2 - self.values[changed] / 2,
+                      "v(hp)": 0.2 + held / 2, "v(hn)": 0.2 - held / 2,
+                      "v(xp)": 0.8 + inputs / 2, "v(xn)": 0.8 - inputs / 2,
+                      "v(trk0)": square(self.time, begins + SLOT / 2, samples),
+                      "v(lclk0)": square(self.time, decisions, decisions + SLOT)}

@@ -1,105 +1,136 @@
-import numpy as np
 import pytest
 
 import memory_check
-from synthetic import SLOT, VDD, square, write_raw
+from synthetic import VDD, Storage, write_raw
 
-CYCLE = 4 * SLOT
 SWING = 18e-3
 PROBE = 0.5e-3
+ARGUMENTS = ["--swing", str(SWING), "--probe", str(PROBE), "--vdd", "1.2"]
 
 
-def channel(gain=3.0, kept=0.3e-3, start=(2e-3, -1e-3), cycles=24, ready=3e-9):
-    """Latch inputs of a channel that keeps kept (at the input) of its last decision's sign, and
-    start[k] of its start level in the k-th probe cycle after ready."""
-    time = np.arange(0, ready + (cycles + 1) * CYCLE, 2e-12)
-    starts = ready + 100e-12 + CYCLE * np.arange(cycles)
-    pattern = [PROBE + SWING, PROBE, PROBE - SWING, PROBE]
-    vd = np.full_like(time, PROBE + SWING)
-    latch = np.zeros_like(time)
-    previous, probes = 1, 0
-    for index, begin in enumerate(starts):
-        value = pattern[index % 4]
-        sample, decision = begin + SLOT, begin + 2 * SLOT
-        vd = np.where(time >= begin - SLOT, value, vd)
-        error = kept * previous
-        if value == PROBE:
-            if probes < len(start):
-                error += start[probes]
-            probes += 1
-        latch = np.where(time >= sample, gain * (value + error), latch)
-        latch = np.where(time >= decision + SLOT / 2, 0.0, latch)
-        previous = 1 if value > PROBE else (-1 if value < PROBE else previous)
-    return {"time": time, "v(ready)": square(time, [ready], []),
-            "v(inp)": 0.2 + vd / 2, "v(inn)": 0.2 - vd / 2,
-            "v(xp)": 0.8 + latch / 2, "v(xn)": 0.8 - latch / 2,
-            "v(trk0)": square(time, starts + SLOT / 2, starts + SLOT),
-            "v(lclk0)": square(time, starts + 2 * SLOT, starts + 3 * SLOT)}
-
-
-def figures(waves):
-    rows = memory_check.probe_cycles(waves, VDD)
+def figures(storage):
+    rows = memory_check.probe_cycles(storage.waves, VDD)
     return memory_check.memory(rows, SWING, PROBE)
 
 
-def test_known_memories_and_gain():
-    # the swing cycles carry the kept share too, which pulls the gain 2 % low
-    decision, start, gain = figures(channel())
-    assert gain == pytest.approx(3.0, rel=0.03)
-    assert decision == pytest.approx(0.3e-3, rel=0.03)
-    assert start == pytest.approx(2e-3, rel=0.03)
-    exact = figures(channel(kept=0.0))
-    assert exact[2] == pytest.approx(3.0, rel=1e-4)
-    assert exact[1] == pytest.approx(2e-3, rel=1e-3)
+def run(tmp_path, capsys, waves):
+    path = write_raw(tmp_path / "cmp_memory.raw", waves)
+    code = memory_check.main(["--raw", str(path)] + ARGUMENTS)
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    return code, printed, output.err
+
+
+def settled_before_swing(step, share):
+    """Stored value before a +swing cycle once the alternating pattern has settled, at the input."""
+    keep = 1 - step
+    values = [PROBE, PROBE - SWING, PROBE, PROBE + SWING]  # the cycles before it, latest first
+    return step * share * sum(keep ** age * value for age, value in enumerate(values)) / (1 - keep ** 4)
+
+
+def test_known_memories_gain_and_alpha():
+    found = figures(Storage(kept=0.3e-3, start=0.3e-3))
+    assert found["gain"] == pytest.approx(3.0, rel=0.01)
+    assert found["alpha"] == pytest.approx(1 / 3, abs=0.002)
+    assert found["decision"] == pytest.approx(0.3e-3, rel=0.01)
+    # the first probe comes one pulse after ready
+    assert found["start"] == pytest.approx(0.3e-3 * 2 / 3, rel=0.03)
+    assert found["held"] == pytest.approx(0.0, abs=2e-6)
+
+
+def test_known_held_memory():
+    found = figures(Storage(share=0.01, start=0.05e-3))
+    expected = 0.01 * (PROBE + SWING) - settled_before_swing(1 / 3, 0.01)
+    assert found["held"] == pytest.approx(expected, rel=0.02)
+    assert found["alpha"] == pytest.approx(1 / 3, abs=0.002)
 
 
 def test_twice_the_gain_gives_the_same_figures():
-    one = figures(channel(gain=3.0))
-    two = figures(channel(gain=6.0))
-    assert two[0] == pytest.approx(one[0], abs=2e-6)
-    assert two[2] == pytest.approx(2 * one[2], rel=1e-3)
+    one = figures(Storage(kept=0.3e-3, start=0.3e-3, share=0.002))
+    two = figures(Storage(kept=0.3e-3, start=0.3e-3, share=0.002, gain=6.0))
+    for name in ("decision", "start", "held", "alpha"):
+        assert two[name] == pytest.approx(one[name], abs=1e-6)
+    assert two["gain"] == pytest.approx(2 * one["gain"], rel=1e-3)
 
 
-@pytest.mark.parametrize("start", [(2e-3, -0.5e-3), (-0.5e-3, 2e-3)])
-def test_worst_start_probe_in_both_orders(start):
-    _, found, _ = figures(channel(start=start))
-    assert found == pytest.approx(2e-3, rel=0.03)
+@pytest.mark.parametrize("wake", [(0.2e-3, -0.05e-3), (-0.05e-3, 0.2e-3)])
+def test_worst_start_probe_in_both_orders(wake):
+    storage = Storage(share=0.004, wake=wake)
+    # against the last probe of each kind before the hold, less the storage's own walk
+    stored = storage.stored
+    expected = max(abs(wake[0] - stored[1] + stored[21]), abs(wake[1] - stored[3] + stored[23]))
+    assert figures(storage)["start"] == pytest.approx(expected, rel=0.01)
+    assert expected == pytest.approx(0.2e-3, rel=0.04)
 
 
-def test_storage_that_forgets_gives_zero():
-    decision, start, _ = figures(channel(kept=0.0, start=(0.0, 0.0)))
-    assert decision == pytest.approx(0.0, abs=1e-7)
-    assert start == pytest.approx(0.0, abs=1e-7)
+def test_integrating_storage_of_the_review_fails_the_row(tmp_path, capsys):
+    # 2 % a pulse toward 18 % of the input: the bench's 22 held cycles are far short of 3/alpha
+    code, printed, error = run(tmp_path, capsys, Storage(step=0.02, share=0.18).waves)
+    assert code == 1
+    assert "memory_mv" not in printed
+    assert "3/alpha = 150" in error
+
+
+def test_integrating_storage_held_long_enough_is_measured():
+    storage = Storage(step=0.02, share=0.18, alternating=164, held=160, time_step=10e-12)
+    found = figures(storage)
+    assert found["alpha"] == pytest.approx(0.02, abs=0.001)
+    # judged from 3/alpha = 150 held cycles on, where 95 % of the walk is done
+    expected = 0.18 * (PROBE + SWING) - settled_before_swing(0.02, 0.18)
+    assert found["held"] == pytest.approx(0.954 * expected, rel=0.02)
+    assert found["held"] > 0.1e-3
+
+
+def test_storage_with_no_input_stored_passes(tmp_path, capsys):
+    code, printed, _ = run(tmp_path, capsys, Storage(start=0.05e-3, kept=0.01e-3).waves)
+    assert code == 0
+    assert float(printed["memory_held_mv"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["memory_mv"]) < 0.1
+    assert float(printed["memory_alpha"]) == pytest.approx(1 / 3, abs=0.002)
+
+
+def test_storage_that_walks_nowhere_gives_no_alpha():
+    with pytest.raises(memory_check.CheckError, match="alpha is unknown"):
+        figures(Storage())
+
+
+@pytest.mark.parametrize("worst, storage", [
+    ("memory_start_mv", Storage(start=0.3e-3, share=0.002)),
+    ("memory_held_mv", Storage(start=0.03e-3, share=0.01)),
+    ("memory_decision_mv", Storage(start=0.03e-3, kept=0.2e-3)),
+])
+def test_main_prints_the_worst_term(tmp_path, capsys, worst, storage):
+    code, printed, _ = run(tmp_path, capsys, storage.waves)
+    assert code == 0
+    terms = ["memory_decision_mv", "memory_start_mv", "memory_held_mv"]
+    assert max(terms, key=lambda name: float(printed[name])) == worst
+    assert printed["memory_mv"] == printed[worst]
 
 
 def test_inverted_latch_inputs_are_refused():
-    waves = channel()
-    waves["v(xp)"], waves["v(xn)"] = waves["v(xn)"], waves["v(xp)"]
+    storage = Storage(start=0.05e-3)
+    storage.waves["v(xp)"], storage.waves["v(xn)"] = storage.waves["v(xn)"], storage.waves["v(xp)"]
     with pytest.raises(memory_check.CheckError, match="against the input"):
-        figures(waves)
+        figures(storage)
 
 
-def test_too_short_a_run_gives_no_figure():
+@pytest.mark.parametrize("alternating, held", [(9, 22), (24, 1), (24, 8)])
+def test_too_short_a_run_gives_no_figure(alternating, held):
     with pytest.raises(memory_check.CheckError):
-        figures(channel(cycles=9))
+        figures(Storage(start=0.05e-3, share=0.002, alternating=alternating, held=held))
 
 
-def test_main_prints_the_worst_and_fails_on_a_garbled_file(tmp_path, capsys):
-    path = write_raw(tmp_path / "cmp_memory.raw", channel())
-    code = memory_check.main(["--raw", str(path), "--swing", str(SWING), "--probe", str(PROBE), "--vdd", "1.2"])
-    assert code == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["memory_mv"]) == pytest.approx(2.0, rel=0.03)
+def test_garbled_file_fails(tmp_path, capsys):
+    path = write_raw(tmp_path / "cmp_memory.raw", Storage(start=0.05e-3).waves)
     path.write_bytes(path.read_bytes()[:-4000])
-    code = memory_check.main(["--raw", str(path), "--swing", str(SWING), "--probe", str(PROBE), "--vdd", "1.2"])
-    assert code == 1
+    assert memory_check.main(["--raw", str(path)] + ARGUMENTS) == 1
     assert "memory_mv" not in capsys.readouterr().out
 
 
-def test_missing_vector_fails(tmp_path, capsys):
-    waves = channel()
-    del waves["v(xn)"]
-    path = write_raw(tmp_path / "cmp_memory.raw", waves)
-    code = memory_check.main(["--raw", str(path), "--swing", str(SWING), "--probe", str(PROBE), "--vdd", "1.2"])
+@pytest.mark.parametrize("vector", ["v(xn)", "v(hp)"])
+def test_missing_vector_fails(tmp_path, capsys, vector):
+    waves = Storage(start=0.05e-3).waves
+    del waves[vector]
+    code, printed, _ = run(tmp_path, capsys, waves)
     assert code == 1
-    assert "memory_mv" not in capsys.readouterr().out
+    assert "memory_mv" not in printed
