@@ -34,3 +34,11 @@ MC_COMMAND := $(SIGNOFF) sim benches/mc/macro_mc.toml macro wake --corner tt,ss_
 macro-mc: build
 	-$(MC_COMMAND)
 	python3 benches/mc/record.py build/mc --command "$(MC_COMMAND)" > runs/macro_mismatch.rst
+
+WALK_COMMAND := $(SIGNOFF) sim benches/blocks/offset_walk.toml cmp_offset_walk --corner tt --samples 30 -j 3 --out build/offset_walk
+
+# a sample whose search fails is recorded too
+.PHONY: offset-walk
+offset-walk:
+	-$(WALK_COMMAND)
+	python3 benches/blocks/offset_walk_record.py build/offset_walk --command "$(WALK_COMMAND)" > runs/offset_walk.rst
