@@ -210,3 +210,30 @@ schematic, at the corner and bench named.
   cap of 20 ps through 2 us would cost more than it saves, so sleep keeps its finite pulse trains,
   whose breakpoints put a time point on every clock edge (ready_woke 1.14 V and 0.034 uA asleep at
   ss_cold with trtol 7).
+
+Third cut: storage that holds no input
+--------------------------------------
+
+Failures met while mending the second cut after its review (R20 to R22). Figures are from the
+schematic, in one-channel decks with the stand-in clock and 18 mV held at the input, unless a bench
+is named.
+
+- **Early equalise alone.** Shorting the hold pair from the clock edge that ends the decision slot,
+  about 240 ps after lclk rises, still left 6.5 % of the sample on the preamplifier output at the
+  middle of az at tt and 11 % at ss_cold, against 0.5 %. The hold pair itself settles in about 25 ps,
+  but the follower output (100 ps into the 48u pair's gate) and the preamplifier output (170 ps)
+  settle one after the other. A 24u, 0.13u pair at 640 uA with 1.2 kohm loads brought it to 0.5 % at
+  ss_cold and below 0.1 % at tt and ff_hot. The pair's offset is stored, so its small area costs
+  nothing, and the follower's current could stay at 200 uA (300 uA gave no more).
+- **Latch reset still running in az at ss_cold.** With the 1u reset devices the latch took 260 ps
+  after lclk fell to lift both sides at ss_cold, and its decision-dependent reset still moved the
+  latch inputs by 1 to 2 mV (at the preamplifier output) during az. 3u and 2u reset devices and
+  equalisers finish it in about 160 ps.
+- **The first planted fault became the design.** The planted fault of the second cut wired the halt
+  switches to the auto-zero pulse. With no input left at az, one pair of 6u switches serves the pulse
+  and the halted ring, so the fault was replaced by a slip in the new equalise gate.
+- **Channel 3 on the word clock's edge at 3 GS/s.** The preamplifier's gain fell from 3.2 to 2.4 at tt,
+  and decisions on small inputs came about 10 ps later. At 3 GS/s six judged channel-3 decisions
+  (4.5 to 7.3 mV) then moved within 31 ps of dclk, inside the checker's 50 ps window, where the
+  earlier cells had 53 ps. At 2 GS/s the earliest dout0 change came 190 to 350 ps after dclk, so dclk
+  is now about 40 ps later at every corner (a 0.3u first delay stage in jw_dclk).

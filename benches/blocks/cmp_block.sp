@@ -19,27 +19,27 @@ xbp vbp vbp vddf vddf sg13_lv_pmos w=160u l=0.3u ng=32
 
 * HOLD NODES
 * Cycle k starts at T = tstart + 2k ns on the clk2g edge that opens slot 0. The sample is
-* held from T + 0.3 ns and equalised from T + 1.63 ns, as eq rises one clock-to-Q after slot 3 opens.
+* held from T + 0.3 ns and equalised from T + 1.38 ns, as eq rises with the clock edge that opens slot 3.
 vdif dif 0 pwl(0 0 {tstart+0.3n} 0
-+ {tstart+0.33n} 4.5m {tstart+1.63n} 4.5m {tstart+1.66n} 0 {tstart+2.3n} 0
-+ {tstart+2.33n} -4.5m {tstart+3.63n} -4.5m {tstart+3.66n} 0 {tstart+4.3n} 0
-+ {tstart+4.33n} 10m {tstart+5.63n} 10m {tstart+5.66n} 0 {tstart+6.3n} 0
-+ {tstart+6.33n} -10m {tstart+7.63n} -10m {tstart+7.66n} 0 {tstart+8.3n} 0
-+ {tstart+8.33n} 4.5m {tstart+9.63n} 4.5m {tstart+9.66n} 0 {tstart+10.3n} 0
-+ {tstart+10.33n} -4.5m {tstart+11.63n} -4.5m {tstart+11.66n} 0 {tstart+12.3n} 0
-+ {tstart+12.33n} 4.5m {tstart+13.63n} 4.5m {tstart+13.66n} 0 {tstart+14.3n} 0
-+ {tstart+14.33n} 18m {tstart+15.63n} 18m {tstart+15.66n} 0 {tstart+16.3n} 0
-+ {tstart+16.33n} 1m {tstart+17.63n} 1m {tstart+17.66n} 0 {tstart+18.3n} 0
-+ {tstart+18.33n} 4.5m {tstart+19.63n} 4.5m {tstart+19.66n} 0 {tstart+20.3n} 0
-+ {tstart+20.33n} -4.5m {tstart+21.63n} -4.5m {tstart+21.66n} 0 {tstart+22.3n} 0
-+ {tstart+22.33n} 4.5m {tstart+23.63n} 4.5m {tstart+23.66n} 0 {tstart+24.3n} 0
-+ {tstart+24.33n} -18m {tstart+25.63n} -18m {tstart+25.66n} 0 {tstart+26.3n} 0
-+ {tstart+26.33n} 1m {tstart+27.63n} 1m {tstart+27.66n} 0 {tstart+28.3n} 0
-+ {tstart+28.33n} -1m {tstart+29.63n} -1m {tstart+29.66n} 0 {tstart+30.3n} 0
-+ {tstart+30.33n} {vbig} {tstart+31.63n} {vbig} {tstart+31.66n} 0 {tstart+32.3n} 0
-+ {tstart+32.33n} {-vbig} {tstart+33.63n} {-vbig} {tstart+33.66n} 0 {tstart+34.3n} 0
-+ {tstart+34.33n} 4.5m {tstart+35.63n} 4.5m {tstart+35.66n} 0 {tstart+36.3n} 0
-+ {tstart+36.33n} -4.5m {tstart+37.63n} -4.5m {tstart+37.66n} 0)
++ {tstart+0.33n} 4.5m {tstart+1.38n} 4.5m {tstart+1.41n} 0 {tstart+2.3n} 0
++ {tstart+2.33n} -4.5m {tstart+3.38n} -4.5m {tstart+3.41n} 0 {tstart+4.3n} 0
++ {tstart+4.33n} 10m {tstart+5.38n} 10m {tstart+5.41n} 0 {tstart+6.3n} 0
++ {tstart+6.33n} -10m {tstart+7.38n} -10m {tstart+7.41n} 0 {tstart+8.3n} 0
++ {tstart+8.33n} 4.5m {tstart+9.38n} 4.5m {tstart+9.41n} 0 {tstart+10.3n} 0
++ {tstart+10.33n} -4.5m {tstart+11.38n} -4.5m {tstart+11.41n} 0 {tstart+12.3n} 0
++ {tstart+12.33n} 4.5m {tstart+13.38n} 4.5m {tstart+13.41n} 0 {tstart+14.3n} 0
++ {tstart+14.33n} 18m {tstart+15.38n} 18m {tstart+15.41n} 0 {tstart+16.3n} 0
++ {tstart+16.33n} 1m {tstart+17.38n} 1m {tstart+17.41n} 0 {tstart+18.3n} 0
++ {tstart+18.33n} 4.5m {tstart+19.38n} 4.5m {tstart+19.41n} 0 {tstart+20.3n} 0
++ {tstart+20.33n} -4.5m {tstart+21.38n} -4.5m {tstart+21.41n} 0 {tstart+22.3n} 0
++ {tstart+22.33n} 4.5m {tstart+23.38n} 4.5m {tstart+23.41n} 0 {tstart+24.3n} 0
++ {tstart+24.33n} -18m {tstart+25.38n} -18m {tstart+25.41n} 0 {tstart+26.3n} 0
++ {tstart+26.33n} 1m {tstart+27.38n} 1m {tstart+27.41n} 0 {tstart+28.3n} 0
++ {tstart+28.33n} -1m {tstart+29.38n} -1m {tstart+29.41n} 0 {tstart+30.3n} 0
++ {tstart+30.33n} {vbig} {tstart+31.38n} {vbig} {tstart+31.41n} 0 {tstart+32.3n} 0
++ {tstart+32.33n} {-vbig} {tstart+33.38n} {-vbig} {tstart+33.41n} 0 {tstart+34.3n} 0
++ {tstart+34.33n} 4.5m {tstart+35.38n} 4.5m {tstart+35.41n} 0 {tstart+36.3n} 0
++ {tstart+36.33n} -4.5m {tstart+37.38n} -4.5m {tstart+37.41n} 0)
 bhp hps 0 v = {cm} + v(dif)/2
 bhn hns 0 v = {cm} - v(dif)/2
 rhp hps hp 250
@@ -48,11 +48,12 @@ chp hp 0 80f
 chn hn 0 80f
 
 * CLOCK DRIVERS
-* Edges at the ports: lclk high from T + 1.13 to T + 1.63 ns, az high from T + 1.77 to
-* T + 2.02 ns, so lclk falls 140 ps before az rises; azshift moves both az edges later.
+* Edges at the ports: lclk high from T + 1.13 to T + 1.63 ns, az high from T + 1.96 to
+* T + 2.15 ns, so lclk falls about 330 ps before az rises, as in the clock generator at tt;
+* azshift moves both az edges later.
 * Before the first cycle the latch inputs start 30 mV apart, az pulses twice with lclk low
 * and then stays high for 8.3 ns, as in the halted ring.
-vazp azp 0 pulse(0 {vdd} {1.74n+azshift} 30p 30p 220p 2n)
+vazp azp 0 pulse(0 {vdd} {1.93n+azshift} 30p 30p 160p 2n)
 bazs azs 0 v = (time > {tstart-8.2n} && time < {tstart-0.1n}) ? {vdd} : v(azp)
 vlcs lcs 0 pulse(0 {vdd} {tstart+1.1n} 30p 30p 470p 2n)
 xa1n az1 azs 0 0 sg13_lv_nmos w=1u l=0.13u
@@ -83,7 +84,7 @@ cload dout 0 20f
 .control
 save v(vdda) v(hp) v(hn) v(op) v(on) v(dout) v(lclk) v(az) v(azb) v(xdut.ap) v(xdut.an) v(xdut.xp) v(xdut.xn)
 save i(vdda) i(vddf) i(vmaz) i(vmazb) i(vmlclk)
-save v(xdut.azlb) @n.xdut.xpt.nsg13_lv_nmos[vds] @n.xdut.xpt.nsg13_lv_nmos[vdss] @n.xdut.xpt.nsg13_lv_nmos[ids]
+save @n.xdut.xpt.nsg13_lv_nmos[vds] @n.xdut.xpt.nsg13_lv_nmos[vdss] @n.xdut.xpt.nsg13_lv_nmos[ids]
 save @n.xdut.xpp.nsg13_lv_nmos[vds] @n.xdut.xpp.nsg13_lv_nmos[vdss]
 save @n.xdut.xpn.nsg13_lv_nmos[vds] @n.xdut.xpn.nsg13_lv_nmos[vdss]
 tran 2p 53.2n
@@ -119,18 +120,16 @@ let pulse_share = 1 - sqrt(z3 / z1)
 print pulse_share
 
 * STORAGE UNDER CONTINUOUS AUTO-ZERO
-* az high from 5.74 ns; the halt switches close once az has stayed high for about a
-* nanosecond, and the stored differential then decays towards zero
-meas tran t_halt when v(xdut.azlb)=$&half fall=1
+* az high from 5.74 ns, as in the halted ring, and the stored differential decays towards zero
+meas tran t_halt when v(az)=$&half rise=1 td=5.5n
 let t1 = t_halt + 0.2n
 let t2 = t_halt + 1.2n
 meas tran s1 find stored at=$&t1
 meas tran s2 find stored at=$&t2
 meas tran s8 find stored at=13.95n
 let tau_ns = 1 / ln(s1 / s2)
-let halt_delay_ns = 1e9 * (t_halt - 5.74n)
 let residual_8ns_mv = 1000 * abs(s8) / av
-print tau_ns halt_delay_ns residual_8ns_mv
+print tau_ns residual_8ns_mv
 
 * MEMORY OF THE PREVIOUS SAMPLE
 * +1 mV after +18 mV and after -18 mV, with the same three samples before

@@ -1,0 +1,122 @@
+CI cost
+=======
+
+``.ci/run`` prints, after the sign-off, each configuration's runs and minutes
+(``benches/cpu_table.py``, from the run folders that signoff leaves; one thread a run, so a run's time
+is its CPU time while it has a core), and at its end the CPU time of everything it ran as ``times``
+prints it. The budget is 100 CPU-minutes on the developers' machine, 120 at most, because CI may run
+on two cores of a machine twice as slow and must end within 120 minutes (design review, R18). It is
+not met yet and stands in ``signoff/pending`` as ``ci_budget``.
+
+Recorded runs
+-------------
+
+Clean clones on 8 cores, alone on the machine, with an empty HOME (2026-12-20 and 2026-12-21), all on
+the cells before the storage that holds no input. Minutes per bench, from ``benches/cpu_table.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ``1a7377a``
+     - ``3cefb48``
+     - ``55c28c1``
+   * - macro
+     - 3
+     - 43.4
+     - 35.0
+     - 64.0
+   * - cmp_offset
+     - 60
+     - 42.7
+     - 32.2
+     - 41.7
+   * - th_hd3
+     - 9
+     - 33.4
+     - 29.5
+     - 27.8
+   * - sleep
+     - 3
+     - 18.5
+     - (7.2, failed)
+     - 15.9
+   * - wake
+     - 3
+     - 16.8
+     - 13.2
+     - 18.4
+   * - macro_3g
+     - 1
+     - 10.0
+     - 8.5
+     - 17.3
+   * - clkgen
+     - 3
+     - 8.1
+     - 6.6
+     - 12.4
+   * - th_hd3 (jewsa_cross)
+     - 2
+     - 6.2
+     - 5.0
+     - 7.1
+   * - cmp_memory
+     - 3
+     - 4.7
+     - 3.8
+     - 5.7
+   * - th_ac
+     - 3
+     - 3.9
+     - 3.6
+     - 3.0
+   * - all
+     - 90
+     - 187.6
+     - 144.5
+     - 213.2
+   * - ``times`` of all ``.ci/run`` ran
+     -
+     - 172
+     - 149
+     - 220
+
+``3cefb48`` and ``1a7377a`` hold the same decks but sleep's, yet every bench took 20 to 33 % longer
+in the later run: the machine's speed moved by that much within the hour, so one run's minutes carry
+that spread. The run of ``991d99d``, with the same decks as ``1a7377a``, took 182 CPU-minutes and
+1943 s, and that of ``ac72274`` 152 CPU-minutes and 1472 s. In the run of ``3cefb48`` the sleep
+bench's clocks went unresolved (design failures); its time is not a valid one. Earlier totals: 138
+CPU-minutes for the first cut on the machine that landed it, 310 for the same decks on another, 303
+on ``665f8d5``.
+
+Cuts
+----
+
+Each cut was measured in solver iterations on one run at tt (ngspice's rusage), which the machine's
+speed does not move.
+
+- First, th_hd3, cmp_offset and cmp_memory on the stand-in clock, which paid for the longer cmp_offset
+  and wake that the storage's fixes asked for (310 to 303 CPU-minutes).
+- Second, a 100 fC charge tolerance in the whole-macro benches and the release counter's seven
+  flip-flops moved out of the clock generator into the sequencer (R19): 303 to 220 (the run of
+  ``665f8d5`` before it had taken 303 CPU-minutes, macro 112 and wake 38 of them).
+- Third, the settings of ``benches/macro_solver.sp`` and ``benches/bench_clock.sp``: half the
+  iterations on the first 100 ns of the macro (47.8 to 23.8 thousand), 41 % fewer on a cmp_offset
+  sample (31 % with the 100 fC charge tolerance alone, the rest from the tanh clock) and 37 % fewer on
+  cmp_memory with that tolerance, 16 % fewer on sleep (trtol 7), 8 % fewer on th_hd3 (the tanh clock
+  alone, since its HD3 needs trtol 1 and the default charge tolerance). 220 to 149 and 172
+  CPU-minutes in the two runs above.
+
+What limits it
+--------------
+
+91 % of a run is the evaluation of the PSP devices, at 7 to 10 us a device and Newton iteration on
+this machine, and each row's record is as short as the row allows (512 decisions after a wake for the
+macro, 30 samples at two corners for the offset, 16 held samples at nine corner and common-mode points
+for HD3). The macro held 813 PSP devices, 478 of them in the clock generator. At a 25 ps step the skew
+moved to 0.42 ps and the sampling edges by 8.6 ps against a 10 ps step, and a reltol of 3e-3 saved
+1 % of the iterations. What is left is the circuit: a leaner clock generator (its seven 24-device
+flip-flops and four auto-zero cells) would cut the whole-macro benches and, through the stand-in
+clock's drivers, th_hd3 and cmp_offset.
