@@ -5,8 +5,9 @@ xenp bias_enb bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u
 xenn bias_enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * NMOS DIODE
-* 10 uA per um of W at L = 0.5u, the density that the comparator tails copy
-xdiode ibias ibias vss vss sg13_lv_nmos w=5u l=0.5u
+* 5 uA per um of W at L = 0.5u, the density that the comparator tails copy; at 10 uA per um
+* the tail's saturation voltage left it 16 mV into triode at sf, 1.26 V, 85 C
+xdiode ibias ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 xnoff ibias bias_enb vss vss sg13_lv_nmos w=1u l=0.13u
 * 2 kohm and 200 fF keep tail kickback off the diode, and settle in about 0.4 ns
 xrbn ibias vbn vss rppd w=1u l=7.7u
@@ -14,7 +15,7 @@ xcbn vbn vss cap_cmim w=11.5u l=11.5u
 
 * TURNAROUND
 * 4x ibias, so that vbp settles on its followers' gate load within the bias budget
-xturn vbp ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4
+xturn vbp ibias vss vss sg13_lv_nmos w=40u l=0.5u ng=8
 * the size of a follower source, so each follower carries 200 uA
 xpdiode vbp vbp vdda vdda sg13_lv_pmos w=160u l=0.3u ng=32
 xpoff vbp bias_en vdda vdda sg13_lv_pmos w=2u l=0.13u

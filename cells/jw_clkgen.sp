@@ -57,10 +57,10 @@ xph3 p3 gck l3 vddc vss jw_phase
 * still shorted. By then the latch has been reset for about 300 ps and the preamplifier has
 * forgotten the sample, so neither is stored. Every hold pair is shorted and every comparator
 * auto-zeroes while the ring is halted, at the common mode that the track left.
-xazeq0 p3 l3 l2 gck run az0 azb0 eq0 vddc vss jw_azeq
-xazeq1 p0 l0 l3 gck run az1 azb1 eq1 vddc vss jw_azeq
-xazeq2 p1 l1 l0 gck run az2 azb2 eq2 vddc vss jw_azeq
-xazeq3 p2 l2 l1 gck run az3 azb3 eq3 vddc vss jw_azeq
+xazeq0 q3 l3 l2 gck run az0 azb0 eq0 vddc vss jw_azeq
+xazeq1 q0 l0 l3 gck run az1 azb1 eq1 vddc vss jw_azeq
+xazeq2 q1 l1 l0 gck run az2 azb2 eq2 vddc vss jw_azeq
+xazeq3 q2 l2 l1 gck run az3 azb3 eq3 vddc vss jw_azeq
 
 * WIRE LOADS
 * estimates before layout at about 0.2 fF/um; the four channels' lines are

@@ -5,8 +5,8 @@
 * within the 600 ps from eq to az: to 0.5 % at ss_cold. The load and a short, narrow pair set
 * its time constant near 100 ps, with the follower's own pole ahead of it. The pair's offset is
 * stored with the rest, so its area does not matter; its gate is the followers' load.
-* 640 uA tail, 10 uA per um of the bias diode
-xpt tail vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=16
+* 640 uA tail, 5 uA per um of the bias diode
+xpt tail vbn vss vss sg13_lv_nmos w=128u l=0.5u ng=32
 xpp an op tail vss sg13_lv_nmos w=24u l=0.13u ng=6
 xpn ap on tail vss sg13_lv_nmos w=24u l=0.13u ng=6
 * about 1.2 kohm, the same 380 mV drop as before at twice the current; input to latch gain

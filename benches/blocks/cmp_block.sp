@@ -13,7 +13,7 @@ vrl vrl 0 0.8
 
 * BIAS
 ibn vddf vbn 50u
-xbn vbn vbn 0 0 sg13_lv_nmos w=5u l=0.5u
+xbn vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 ibp vbp 0 200u
 xbp vbp vbp vddf vddf sg13_lv_pmos w=160u l=0.3u ng=32
 
