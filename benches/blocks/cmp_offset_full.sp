@@ -1,8 +1,12 @@
 * Comparator offset after auto-zero with the whole clock generator: the check on the stand-in
-* clock of cmp_offset (standin_clock.sp). The same channel, bias and search as cmp_offset.
+* clock of cmp_offset (standin_clock.sp). The same channel, bias, search, clock source and solver
+* settings as cmp_offset: the 100 fC charge tolerance, and trtol 1, which ngspice sets there for the
+* XSPICE ring and which is set here by hand, since this deck has no XSPICE device.
+.include $ROOT/benches/bench_clock.sp
 .include $ROOT/cells/jw_clkgen.sp
 .include $ROOT/cells/jw_channel.sp
 .option klu
+.option chgtol=1e-13 trtol=1
 
 .param cm = 0.2
 .param tslot = 500p
@@ -34,7 +38,7 @@ rsp sp inp 25
 rsn sn inn 25
 
 * CLOCK
-vc2g c2g 0 pulse(0 {vdd} 0 30p 30p {tslot/2-30p} {tslot})
+xc2g c2g bench_clock period={tslot}
 rc2g c2g clk2g 50
 
 * CONTROL
@@ -89,7 +93,7 @@ cld dclk 0 20f
 cl0 dout0 0 20f
 
 .control
-save vd inp inn trk0 lclk0 az0 eq0 dout0 xch0.hp xch0.hn xch0.xcmp.xp xch0.xcmp.xn xch0.xcmp.ap xch0.xcmp.an
+save clk2g vd inp inn trk0 lclk0 az0 eq0 dout0 xch0.hp xch0.hn xch0.xcmp.xp xch0.xcmp.xn xch0.xcmp.ap xch0.xcmp.an
 tran 10p 34n
 let hp = v(xch0.hp)
 let hn = v(xch0.hn)
@@ -97,7 +101,7 @@ let xp = v(xch0.xcmp.xp)
 let xn = v(xch0.xcmp.xn)
 let ap = v(xch0.xcmp.ap)
 let an = v(xch0.xcmp.an)
-write cmp_offset_full.raw vd inp inn trk0 lclk0 az0 eq0 dout0 hp hn xp xn ap an
+write cmp_offset_full.raw clk2g vd inp inn trk0 lclk0 az0 eq0 dout0 hp hn xp xn ap an
 .endc
 
 .end
