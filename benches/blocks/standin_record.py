@@ -22,6 +22,7 @@ CORNERS = [("tt", 1.2), ("ss_cold", 1.14), ("ff_hot", 1.26)]
 PHASE_START = 15e-9   # cmp_offset's ring runs from about 12.6 ns; its search from 13.5 ns
 CLOCK_PERIOD = 500e-12
 EDGE_NAMES = ["trk0_fall_ps", "lclk0_rise_ps", "lclk0_fall_ps", "eq0_rise_ps", "az0_rise_ps", "az0_fall_ps"]
+LARGE_PS = 20.0      # an edge that moves more than this has changed its shape or slot, not its delay
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # figure rows: (label, stand-in bench, whole-generator bench or None, figure, format)
@@ -101,7 +102,7 @@ def schematic_note(root):
         return "the run folders hold no netlist listing, so whether the figures are from the schematic is not known"
     if layouts:
         return "some netlists are not schematics: " + ", ".join(layouts)
-    return "every figure is from the schematics with estimated wire loads (signoff ran schematic netlists only; no layout is drawn)"
+    return "every figure is from the schematics with estimated wire loads, since signoff ran schematic netlists only (no layout is drawn)"
 
 
 def record(root, commands):
@@ -113,7 +114,7 @@ def record(root, commands):
     out.append("=" * len(out[-1]))
     out.append("")
     out.append(f"Made by ``make standin-check`` on commit ``{commit}``{' with changes not yet committed' if dirty and dirty != 'unknown' else ''}, "
-               f"{when}, with nominal devices ({schematic_note(root)}).")
+               f"{when}, with nominal devices; {schematic_note(root)}.")
     out.append("The commands::")
     out.append("")
     for command in commands:
@@ -133,6 +134,7 @@ def record(root, commands):
     out.append("before it (ps, 0 to 500), and the storage window of the clkgen rows, least over the cycles.")
     out.append("clkgen is the whole generator with four channels.")
     out.append("")
+    large = []
     for corner, vdd in CORNERS:
         standin, error_standin = phase(root, "standin", "cmp_offset", corner, vdd)
         full, error_full = phase(root, "full", "cmp_offset_full", corner, vdd)
@@ -142,6 +144,8 @@ def record(root, commands):
             a = standin.get(name) if standin else None
             b = full.get(name) if full else None
             difference = "" if a is None or b is None else f"{((a - b + 250) % 500 - 250) if name in EDGE_NAMES else a - b:+.1f}"
+            if difference and abs(float(difference)) > LARGE_PS:
+                large.append(f"{name} at {corner} ({difference} ps)")
             extra = number(clkgen.get(name), "{:.1f}") if name in ("lclk_az_ps", "eq_az_ps") else ""
             rows.append((name, number(a, "{:.1f}"), number(b, "{:.1f}"), difference, extra))
         out.append(f"{corner} (vdd {vdd} V)")
@@ -153,6 +157,11 @@ def record(root, commands):
                 out.append(f"{side}: no figure, {error}")
         out.append("")
 
+    if large:
+        out.append(f"Differences of more than {LARGE_PS:.0f} ps, more than the solver's step and the bridges' timing explain:")
+        out.append(", ".join(large) + ". Such an edge switches in a different way on the two, not later or")
+        out.append("earlier: compare the waveforms in the run folders.")
+        out.append("")
     out.append("Figures")
     out.append("-------")
     out.append("")
