@@ -65,7 +65,10 @@ cld dclk 0 20f
 .control
 save xch0.xth.gatep vdda clk2g rc_run dclk trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3 az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dout0 dout3 vddc vddc#branch
 * phase_pulses is the row; the edge times below are read from points up to 20 ps apart and are
-* coarse (gate_fall_ps 25.6 ps at tt, against 16.7 ps with a 10 ps step), reported only
+* coarse (gate_fall_ps 25.6 ps at tt, against 16.7 ps with a 10 ps step), reported only.
+* benches/phase_timing.py reads trk0, lclk0, eq0 and az0 from clkgen.raw for the storage rows
+* (lclk_az_ps, eq_az_ps): intervals, which this step moved by at most 1.6 ps at tt, ss_cold and ff_hot
+* against a 10 ps step (2026-12-21)
 tran 20p 60n
 meas tran ic avg i(vddc) from=25n to=60n
 let clock_mw = -ic * v(vddc)[0] * 1e3
