@@ -31,10 +31,10 @@
 * ports: clk2g rc_run, lclk (channel 0's latch clock, for the word clock), gck ckn cm run dclk,
 * the chain's nodes n2 n3 n4 and, as XSPICE digital nodes, the master ring m0 to m3 and its halt
 * parameters: the thresholds of sync (ts) and run (tu), fractions of vdd
-.subckt bench_ring clk2g rc_run lclk gck ckn cm run dclk n2 n3 n4 m0 m1 m2 m3 dhalt vdd vss ts=0.5 tu=0.5
+.subckt bench_ring clk2g rc_run lclk gck ckn ckd cm run dclk n2 n3 n4 m0 m1 m2 m3 dhalt vdd vss ts=0.5 tu=0.5
 
 * CLOCK GATE (product cell)
-xgate clk2g rc_run sync cmb gck ckn stop open vdd vss jw_clkgate
+xgate clk2g rc_run sync cmb gck ckn ckd stop open vdd vss jw_clkgate
 
 * DELAY CHAIN
 * Minimum inverters with 2 fF of wire each (3 fF on the last): a chain of narrow gates into
@@ -131,7 +131,7 @@ adac [dsync dcm dcmb drun ddclk] [sync cm cmb run dclk] ring_dac
 * parameters: each line's rise and fall thresholds on the chain, fractions of vdd
 .subckt ch0_clock clk2g rc_run trk trkb eq az azb lclk dclk vdd vss
 + r0=0.51 f0=0.27 r2=0.72 f2=0.88 r3=0.64 f3=0.645
-xring clk2g rc_run lclk gck ckn cm run dclk n2 n3 n4 m0 m1 m2 m3 dhalt vdd vss bench_ring ts=0.24 tu=0.8
+xring clk2g rc_run lclk gck ckn ckd cm run dclk n2 n3 n4 m0 m1 m2 m3 dhalt vdd vss bench_ring ts=0.24 tu=0.8
 
 * RETIMED PHASES
 * p0 (n4 rising, n3 falling) only gates the track pulse and moves while ckn is low, so the bridge
@@ -177,6 +177,14 @@ adac [q0 qb2 qb3] [p0 pb2 pb3] ring_dac
 .model tap_r3 adc_bridge(in_low = {r3*vdd} in_high = {r3*vdd} rise_delay = 1p fall_delay = 1p)
 .model tap_f3 adc_bridge(in_low = {f3*vdd} in_high = {f3*vdd} rise_delay = 1p fall_delay = 1p)
 
+* STAGE OUTPUTS
+* The phase latches and jw_azeq read the ring stages' static outputs, which move within the
+* clock's high half; here the master stages taken where n2 crosses vdd/2
+atq [n2] [kq] ring_adc
+aes2 m2 kq dnull dhalt es2 es2b ring_dff
+aes3 m3 kq dnull dhalt es3 es3b ring_dff
+adacs [es2 es3] [s2 s3] ring_dac
+
 * LINE DRIVERS
 * p2 and p3 each stand for a TSPC stage's output inverter: its slew (about 73 ps rising and 32 ps
 * falling, 20 to 80 %, at tt) sets when the latch clock, the phase latches and the equalise gate
@@ -188,22 +196,24 @@ xd3n p3 pb3 vss vss sg13_lv_nmos w=1.5u l=0.13u
 * CHANNEL 0'S DRIVERS (product cells)
 xpulse0 p0 ckn cm trk trkb vdd vss jw_pulse
 xlclk0 p2 run lclk vdd vss jw_and
-xph2 p2 gck l2 vdd vss jw_phase
-xph3 p3 gck l3 vdd vss jw_phase
-xazeq0 p3 l3 l2 gck run az azb eq vdd vss jw_azeq
+xph2 s2 gck l2 vdd vss jw_phase
+xph3 s3 gck l3 vdd vss jw_phase
+xazeq0 s3 l3 l2 gck ckd run az azb eq vdd vss jw_azeq
 * LOADS
 * On gck, the seven flip-flop clocks, the other two phase latches and the other three channels'
-* auto-zero gates; on l2 and l3, the neighbours' auto-zero gates; on ckn, cm and run, the other
-* channels' pulse, latch-clock and auto-zero gates; on p2 and p3, the pulse and auto-zero or
-* latch-clock gates of the channels left out (15, 3 and 3.5 fF) and 3 fF of wire; and jw_clkgen's
-* wire on channel 0's lines. cgck, cl2 and cl3 were set so that gck, the phase latches and az and
-* eq move as in jw_clkgen at tt: gck's load in jw_clkgen is mostly gate, whose capacitance grows
-* through the edge, so a linear one that matches its midpoint leaves gck about 3 ps early at the
-* midpoint and az and eq, which switch near its top, on time.
+* auto-zero gates; on ckd, the other three channels' auto-zero gates and wire; on l2 and l3, the
+* neighbours' auto-zero gates; on ckn, cm and run, the other channels' pulse, latch-clock and
+* auto-zero gates; on p2 and p3, the pulse and auto-zero or latch-clock gates of the channels left
+* out (15, 3 and 3.5 fF) and 3 fF of wire; and jw_clkgen's wire on channel 0's lines. cgck, cl2 and
+* cl3 were set so that gck, the phase latches and az and eq move as in jw_clkgen at tt: gck's load
+* in jw_clkgen is mostly gate, whose capacitance grows through the edge, so a linear one that
+* matches its midpoint leaves gck about 3 ps early at the midpoint and az and eq, which switch near
+* its top, on time.
 cgck gck vss 130f
 cl2 l2 vss 15f
 cl3 l3 vss 12f
 cckn ckn vss 80f
+cckd ckd vss 20f
 ccm cm vss 15f
 crun run vss 40f
 cp2 p2 vss 21f
@@ -222,7 +232,7 @@ cwlclk lclk vss 6f
 .subckt quad_clock clk2g rc_run trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0 eq1 eq2 eq3
 + az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vdd vss
 + r0=0.93 f0=0.85 r1=0.35 f1=0.68 r2=0.45 f2=0.7 r3=0.84 f3=0.7
-xring clk2g rc_run lclk0 gck ckn cm run dclk n2 n3 n4 m0 m1 m2 m3 dhalt vdd vss bench_ring ts=0.28 tu=0.8
+xring clk2g rc_run lclk0 gck ckn ckd cm run dclk n2 n3 n4 m0 m1 m2 m3 dhalt vdd vss bench_ring ts=0.28 tu=0.8
 
 * RETIMED PHASES
 * p0 and p3 on n2 rising, p1 and p2 on n3 falling, all four driven through the inverters below
@@ -281,6 +291,14 @@ adac [qb0 qb1 qb2 qb3] [pb0 pb1 pb2 pb3] ring_dac
 .model tap_r3 adc_bridge(in_low = {r3*vdd} in_high = {r3*vdd} rise_delay = 1p fall_delay = 1p)
 .model tap_f3 adc_bridge(in_low = {f3*vdd} in_high = {f3*vdd} rise_delay = 1p fall_delay = 1p)
 
+* STAGE OUTPUTS, as in ch0_clock
+atq [n2] [kq] ring_adc
+aes0 m0 kq dhalt dnull es0 es0b ring_dff
+aes1 m1 kq dnull dhalt es1 es1b ring_dff
+aes2 m2 kq dnull dhalt es2 es2b ring_dff
+aes3 m3 kq dnull dhalt es3 es3b ring_dff
+adacs [es0 es1 es2 es3] [s0 s1 s2 s3] ring_dac
+
 * LINE DRIVERS, as in ch0_clock
 xd0p p0 pb0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xd0n p0 pb0 vss vss sg13_lv_nmos w=1.5u l=0.13u
@@ -299,18 +317,19 @@ xlclk0 p2 run lclk0 vdd vss jw_and
 xlclk1 p3 run lclk1 vdd vss jw_and
 xlclk2 p0 run lclk2 vdd vss jw_and
 xlclk3 p1 run lclk3 vdd vss jw_and
-xph0 p0 gck l0 vdd vss jw_phase
-xph1 p1 gck l1 vdd vss jw_phase
-xph2 p2 gck l2 vdd vss jw_phase
-xph3 p3 gck l3 vdd vss jw_phase
-xazeq0 p3 l3 l2 gck run az0 azb0 eq0 vdd vss jw_azeq
-xazeq1 p0 l0 l3 gck run az1 azb1 eq1 vdd vss jw_azeq
-xazeq2 p1 l1 l0 gck run az2 azb2 eq2 vdd vss jw_azeq
-xazeq3 p2 l2 l1 gck run az3 azb3 eq3 vdd vss jw_azeq
+xph0 s0 gck l0 vdd vss jw_phase
+xph1 s1 gck l1 vdd vss jw_phase
+xph2 s2 gck l2 vdd vss jw_phase
+xph3 s3 gck l3 vdd vss jw_phase
+xazeq0 s3 l3 l2 gck ckd run az0 azb0 eq0 vdd vss jw_azeq
+xazeq1 s0 l0 l3 gck ckd run az1 azb1 eq1 vdd vss jw_azeq
+xazeq2 s1 l1 l0 gck ckd run az2 azb2 eq2 vdd vss jw_azeq
+xazeq3 s2 l2 l1 gck ckd run az3 azb3 eq3 vdd vss jw_azeq
 * LOADS
 * on gck, the seven flip-flop clocks; and jw_clkgen's wire on every line
 cgck gck vss 78f
 cwckn ckn vss 15f
+cwckd ckd vss 8f
 cwp0 p0 vss 3f
 cwp1 p1 vss 3f
 cwp2 p2 vss 3f

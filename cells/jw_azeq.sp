@@ -1,40 +1,48 @@
-.subckt jw_azeq q l lprev gck run az azb eq vdd vss
+.subckt jw_azeq q l lprev gck ckd run az azb eq vdd vss
 
 * START DELAY
-* az begins about 100 ps after gck rises and about 300 ps after the latch clock falls, so the
-* latch reset (160 ps at ss_cold) is over and the storage takes nothing of the decision.
-xp9 gd1 gck vdd vdd sg13_lv_pmos w=0.5u l=0.3u
-xn9 gd1 gck vss vss sg13_lv_nmos w=0.3u l=0.3u
-xp10 gckd gd1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn10 gckd gd1 vss vss sg13_lv_nmos w=1u l=0.13u
+* The storage switches close seven gates after gck rises, about 330 ps after the latch clock falls
+* at ss_cold, once the latch reset (160 ps there) and its kick on the preamplifier output have died
+* away, so the storage takes nothing of the decision. Closing them two gates earlier stored 0.12 mV
+* of a held input at ss_cold.
+xpd1 gd1 gck vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+xnd1 gd1 gck vss vss sg13_lv_nmos w=0.3u l=0.3u
+xpd2 gd2 gd1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd2 gd2 gd1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpd3 gd3 gd2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd3 gd3 gd2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpd4 gckd gd3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnd4 gckd gd3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * AUTO-ZERO
-* az = (gck and gckd and l) or not run: high in the later part of the clock's high
-* half of the slot after the equalise slot, and held high while the ring is halted.
-* It ends two gates after gck falls, well before the track pulse, which waits for the
-* ckn delay chain.
-xp4a n4 gck vdd vdd sg13_lv_pmos w=1u l=0.13u
+* az = (gckd and ckd and l) or not run: from gckd's rise in the clock's high half of the slot after
+* the equalise slot until ckd falls, three gates before the track pulse rises, and held high while
+* the ring is halted. The switches conduct only while azb is within about 0.25 V of vss at
+* ss_cold, so the pulse must be wide and its edges sharp: ended by gck itself it was 100 to 180 ps
+* wide there, a runt through weak drivers, and each pulse closed 7 % of the stored error.
+xp4a n4 ckd vdd vdd sg13_lv_pmos w=3u l=0.13u
 xp4b n4 l vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp4c n4 gckd vdd vdd sg13_lv_pmos w=1u l=0.13u
 * gckd arrives last and starts az, so it sits at the top of the stack
-xn4c n4 gckd n4s vss sg13_lv_nmos w=3u l=0.13u ng=2
-xn4a n4s gck n4t vss sg13_lv_nmos w=3u l=0.13u ng=2
-xn4b n4t l vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-* about 12 fF of comparator pins, wire and the gates below
-xp5a az n4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn4c n4 gckd n4s vss sg13_lv_nmos w=6u l=0.13u ng=2
+xn4a n4s ckd n4t vss sg13_lv_nmos w=6u l=0.13u ng=2
+xn4b n4t l vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+* az drives the switches' dummies (6u of gate) and azb's inverter
+xp5a az n4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 xp5b az run vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn5a az n4 n5s vss sg13_lv_nmos w=3u l=0.13u ng=2
-xn5b n5s run vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xp6 azb az vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn6 azb az vss vss sg13_lv_nmos w=1u l=0.13u
+xn5a az n4 n5s vss sg13_lv_nmos w=6u l=0.13u ng=2
+xn5b n5s run vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+* azb drives the 12u of storage switch gates, about 20 fF with wire
+xp6 azb az vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xn6 azb az vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * EQUALISE
 * eq = q or (gck and (l or lprev)) or not run, with q the static output of the equalise slot's
-* ring stage and lprev the decision slot's phase, latched. The hold pair is shorted from the clock
+* ring stage and lprev the decision slot's stage, latched. The hold pair is shorted from the clock
 * edge that ends the decision slot, once the latch has taken its input, and stays shorted over the
 * auto-zero, so the preamplifier has about 600 ps to forget the sample before az. q rises and falls
 * within the high half of the clock and bridges the two gck terms. The ring's phase output comes
-* too late for that at ss_cold, 40 to 90 ps after gck falls, and left a gap. eq is released three
+* too late for that at ss_cold, 40 to 90 ps after gck falls, and left a gap in which eq fell. eq is released three
 * gates after the clock's gb rises, while trk rises six after it; an OR after az put eq level with
 * trk and cut the track by 80 ps at ss_cold. n5 is separate so that az's narrow n4 pulse carries
 * no extra load.

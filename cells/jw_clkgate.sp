@@ -1,4 +1,4 @@
-.subckt jw_clkgate clk2g rc_run sync cmb gck ckn stop en vdd vss
+.subckt jw_clkgate clk2g rc_run sync cmb gck ckn ckd stop en vdd vss
 
 * INPUT BUFFER
 * small first stage, so the 50 ohm source keeps its 30 ps edge; the second drives
@@ -69,5 +69,12 @@ xp11 ck4 ck3 vdd vdd sg13_lv_pmos w=11u l=0.13u ng=5
 xn11 ck4 ck3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xp12 ckn ck4 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14
 xn12 ckn ck4 vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+
+* AUTO-ZERO CLOCK
+* ckd = ck4, from its own inverter so that the four auto-zero gates (about 36 um) leave the track
+* edges alone. It falls two gates after gck, and az three gates after it, just before trk rises
+* through the track drivers' heavier gates.
+xp13 ckd ck3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xn13 ckd ck3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 .ends jw_clkgate

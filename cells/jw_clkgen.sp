@@ -2,7 +2,7 @@
 + az0 az1 az2 az3 azb0 azb1 azb2 azb3 lclk0 lclk1 lclk2 lclk3 dclk vddc vss
 
 * CLOCK GATE
-xgate clk2g rc_run sync cmb gck ckn stop open vddc vss jw_clkgate
+xgate clk2g rc_run sync cmb gck ckn ckd stop open vddc vss jw_clkgate
 
 * RELEASE
 * The sequencer times the wake on clk500: cm_trk holds every channel in track for one
@@ -44,12 +44,12 @@ xlclk2 p0 run lclk2 vddc vss jw_and
 xlclk3 p1 run lclk3 vddc vss jw_and
 
 * PHASE LATCHES
-* Each ring phase retimed to the falling clock edge. l3 serves channel 0's auto-zero and
+* Each ring stage retimed to the falling clock edge. l3 serves channel 0's auto-zero and
 * equalise and channel 1's early equalise, and so on round the ring.
-xph0 p0 gck l0 vddc vss jw_phase
-xph1 p1 gck l1 vddc vss jw_phase
-xph2 p2 gck l2 vddc vss jw_phase
-xph3 p3 gck l3 vddc vss jw_phase
+xph0 q0 gck l0 vddc vss jw_phase
+xph1 q1 gck l1 vddc vss jw_phase
+xph2 q2 gck l2 vddc vss jw_phase
+xph3 q3 gck l3 vddc vss jw_phase
 
 * AUTO-ZERO AND EQUALISE
 * Channel i equalises from the clock edge that ends its decision slot (i+2) to the middle of
@@ -57,16 +57,17 @@ xph3 p3 gck l3 vddc vss jw_phase
 * still shorted. By then the latch has been reset for about 300 ps and the preamplifier has
 * forgotten the sample, so neither is stored. Every hold pair is shorted and every comparator
 * auto-zeroes while the ring is halted, at the common mode that the track left.
-xazeq0 q3 l3 l2 gck run az0 azb0 eq0 vddc vss jw_azeq
-xazeq1 q0 l0 l3 gck run az1 azb1 eq1 vddc vss jw_azeq
-xazeq2 q1 l1 l0 gck run az2 azb2 eq2 vddc vss jw_azeq
-xazeq3 q2 l2 l1 gck run az3 azb3 eq3 vddc vss jw_azeq
+xazeq0 q3 l3 l2 gck ckd run az0 azb0 eq0 vddc vss jw_azeq
+xazeq1 q0 l0 l3 gck ckd run az1 azb1 eq1 vddc vss jw_azeq
+xazeq2 q1 l1 l0 gck ckd run az2 azb2 eq2 vddc vss jw_azeq
+xazeq3 q2 l2 l1 gck ckd run az3 azb3 eq3 vddc vss jw_azeq
 
 * WIRE LOADS
 * estimates before layout at about 0.2 fF/um; the four channels' lines are
 * routed alike, so they carry equal loads
 cwgck gck vss 10f
 cwckn ckn vss 15f
+cwckd ckd vss 8f
 cwrun run vss 6f
 cwhalt halt vss 4f
 cwcm cm vss 8f

@@ -1,17 +1,18 @@
-.subckt jw_phase p gck l vdd vss
+.subckt jw_phase q gck l vdd vss
 
 * CLOCK
-xp0 gckb gck vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn0 gckb gck vss vss sg13_lv_nmos w=1u l=0.13u
+xp0 gckb gck vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn0 gckb gck vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * LATCH
-* Transparent while gck is low. p moves while gck is high at tt, but up to 90 ps after gck falls
-* at ss_cold, so the input stage must pass it well within the rest of the low half: with 1u and
-* 0.5u it took 250 ps at ss, 1.14 V, -40 C, and l missed the next rising edge.
-xp1a l1 p vdd vdd sg13_lv_pmos w=2u l=0.13u
-xp1b lb gck l1 vdd sg13_lv_pmos w=2u l=0.13u
-xn1b lb gckb l2 vss sg13_lv_nmos w=1u l=0.13u
-xn1a l2 p vss vss sg13_lv_nmos w=1u l=0.13u
+* Transparent while gck is low. q, the ring stage's static output, moves within the high half at
+* every corner, so l holds a settled level through the whole high half and changes only after gck
+* falls. The stage's phase output came too late for that at ss_cold, 40 to 90 ps after gck fell,
+* and l then missed the next rising edge.
+xp1a l1 q vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp1b lb gck l1 vdd sg13_lv_pmos w=1u l=0.13u
+xn1b lb gckb l2 vss sg13_lv_nmos w=0.5u l=0.13u
+xn1a l2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
 * drives the auto-zero and equalise gates of two channels, about 12 um
 xp2 l lb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn2 l lb vss vss sg13_lv_nmos w=1u l=0.13u

@@ -237,3 +237,30 @@ is named.
   (4.5 to 7.3 mV) then moved within 31 ps of dclk, inside the checker's 50 ps window, where the
   earlier cells had 53 ps. At 2 GS/s the earliest dout0 change came 190 to 350 ps after dclk, so dclk
   is now about 40 ps later at every corner (a 0.3u first delay stage in jw_dclk).
+- **Phase latches fed too late at ss_cold.** The first phase latches took the ring's phase outputs,
+  which move 40 to 90 ps after gck falls at ss_cold. The latch then passed them only after the next
+  rising edge, eq's two clock terms left a gap that the phase output no longer bridged, eq1 to eq3
+  pulsed twice a cycle and az2 and az3 never pulsed (phase_pulses 2 at ss_cold, clkgen). The phase
+  latches and jw_azeq now take each stage's static output q, which moves within the high half at
+  every corner.
+- **Auto-zero runt at ss_cold.** The 6u storage switches and their dummies put about 20 fF on each of
+  az and azb. Through a NAND, a NAND and an inverter, and in the 100 ps between the delayed clock's
+  rise and gck's fall at ss_cold, azb only fell to 0.56 V (0.29 V with larger drivers), and each
+  pulse closed so little of the stored error that memory_check could not fit a share per pulse.
+  azb now comes from one gate, and the pulse ends on ckd, the clock gate's ck4 two gates later,
+  one to two gates before trk rises.
+- **Auto-zero too early for the reset's kick.** With azb one gate after the delayed clock, the
+  switches closed two gates earlier than before, while the reset's kick still showed on the
+  preamplifier output (0.6 mV, decaying with its 100 ps time constant), and a held input of one
+  sign shifted the threshold by 0.25 mV at ss_cold (cmp_memory). The delay is four gates again.
+- **Preamplifier tail in triode at a crossing.** At 10 uA per um the 640 uA tail needed 128 um/0.5
+  um of saturation voltage that the faster pair, with its higher gate-source voltage, no longer
+  left: -16 mV of headroom at sf, 1.26 V, 85 C (cmp_block). The bias diode and the tails run at
+  5 uA per um now (+18 mV there). The block bench's own bias diode had to follow, or it doubled
+  the tail current.
+- **Stand-in clock timed at tt.** The stand-in ring of the single-channel benches had fixed XSPICE
+  delays, so its phases did not move with the corner (lclk falling to az rising 318 ps against the
+  product's 246 ps at ss_cold). It now takes its timing from a chain of minimum inverters on gck,
+  drives its phase lines through inverters sized like the ring's outputs (without them lclk0 rose
+  44 ps early at tt) and carries the clock generator's wire loads, which it had left out
+  (runs/standin_clock.rst).

@@ -138,7 +138,7 @@ foreach phase 60 190 310 440
         let errors = errors + 1
       end
     end
-    foreach node cm cmb ckn d0 d0b d1 d1b dd ddb gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run s1 s1b stop sync syncb wd wq wqb gob xctl.d3 xctl.dd1 xdclk.yb xazeq0.lb xazeq1.lb xazeq2.lb xazeq3.lb xazeq0.n4 xazeq1.n4 xazeq2.n4 xazeq3.n4 xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn
+    foreach node cm cmb ckn d0 d0b d1 d1b dd ddb gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run s1 s1b stop sync syncb wd wq wqb gob xctl.d3 xctl.dd1 xdclk.yb xph0.lb xph1.lb xph2.lb xph3.lb l0 l1 l2 l3 ckd xazeq0.n5 xazeq1.n5 xazeq2.n5 xazeq3.n5 xazeq0.halt xazeq1.halt xazeq2.halt xazeq3.halt xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn
       meas tran vx find v(xdut.{$node}) at=$&ts
       let mid = min(vx, vh - vx)
       if mid > 0.1*vh
@@ -162,7 +162,7 @@ let idch = -i(vddh)[0]*1e6
 let idcl = -i(vddl)[0]*1e6
 let dcmid = 0
 foreach inst xdch xdcl
-  foreach node cm cmb ckn d0 d0b d1 d1b dd ddb gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run s1 s1b stop sync syncb wd wq wqb gob xctl.d3 xctl.dd1 xdclk.yb xazeq0.lb xazeq1.lb xazeq2.lb xazeq3.lb xazeq0.n4 xazeq1.n4 xazeq2.n4 xazeq3.n4 xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn
+  foreach node cm cmb ckn d0 d0b d1 d1b dd ddb gck halt open p0 p1 p2 p3 q0 q0b q1 q1b q2 q2b q3 q3b run s1 s1b stop sync syncb wd wq wqb gob xctl.d3 xctl.dd1 xdclk.yb xph0.lb xph1.lb xph2.lb xph3.lb l0 l1 l2 l3 ckd xazeq0.n5 xazeq1.n5 xazeq2.n5 xazeq3.n5 xazeq0.halt xazeq1.halt xazeq2.halt xazeq3.halt xgate.ck1 xgate.ck2 xgate.ck3 xgate.ck4 xgate.ckx xgate.gb xgate.m xlclk0.yb xlclk1.yb xlclk2.yb xlclk3.yb xpulse0.a xpulse0.b xpulse1.a xpulse1.b xpulse2.a xpulse2.b xpulse3.a xpulse3.b xring0.n1 xring0.n1b xring0.x xring0.xb xring0.xn xring1.n1 xring1.n1b xring1.x xring1.xb xring1.xn xring2.n1 xring2.n1b xring2.x xring2.xb xring2.xn xring3.n1 xring3.n1b xring3.x xring3.xb xring3.xn xsync1.n1 xsync1.n1b xsync1.x xsync1.xb xsync1.xn xsync2.n1 xsync2.n1b xsync2.x xsync2.xb xsync2.xn xword.n1 xword.n1b xword.x xword.xb xword.xn
     let vx = v({$inst}.{$node})[0]
     let mid = min(vx, vh - vx)
     if mid > 0.1*vh
