@@ -228,3 +228,49 @@ drawn yet), unless a record is named.
        no sample now, with a test).
      - wake, clkgen, macro, clkgen_release block bench, tests of the wake checker
      - met: wake 38.0 / 38.2 / 37.9 ns at tt / ss_cold / ff_hot (was 47.0 / 47.7 / 46.9), 38.02 to 38.22 ns on 16 mismatch samples (runs/macro_mismatch.rst); 24 releases one-hot with no runt at tt and ss_cold, 23 at ff_hot before that run's 30-minute limit (clkgen_release, 2026-12-21)
+
+Review of the second cut
+------------------------
+
+A review of the landed second cut added R20 to R22. Status is that of the clean-clone CI run named
+in the README (schematic, no layout drawn yet), unless a record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 26 20 14
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R20
+     - The running auto-zero stored a share of the channel's own input: the preamplifier output
+       still carried 8 to 26 mV of a 66 mV sample at az, so 18 mV held at the input walked the
+       threshold 2.8 to 4.5 mV against it, and the memory bench's alternating pattern could not
+       see it.
+     - The hold pair is shorted from the clock edge that ends the decision slot (phase latches on
+       the ring stages, jw_phase), the preamplifier is about twice as fast (24u, 0.13u pair at
+       640 uA, 1.2 kohm loads), the latch reset is over about 160 ps after lclk falls at ss_cold,
+       and one pair of 6u switches with half-size dummies serves the pulse and the halted ring,
+       closing 18 to 64 % of the stored error a pulse. The pulse ends on the clock gate's ck4,
+       just before the track pulse.
+     - cmp_memory with a held phase (memory_mv, its held term), tests of memory_check on a
+       synthetic storage that moves 2 % a pulse toward 18 % of the input (must fail), the planted
+       fault in the equalise gate, clkgen's storage_lclk_az and storage_eq_az rows
+     - STATUS_R20
+   * - R21
+     - The stand-in ring of the single-channel benches was timed at tt, so at ss_cold and ff_hot
+       the channel saw phases that the product does not have.
+     - The stand-in takes its timing from a chain of minimum inverters on gck and drives its phase
+       lines through inverters sized like the ring's outputs; the channel's own drivers stay the
+       product's.
+     - make standin-check (runs/standin_clock.rst), clkgen's timing rows
+     - STATUS_R21
+   * - R22
+     - The running storage could drift from what the halted auto-zero stored, after cmp_offset had
+       judged it.
+     - With no input at az and a share of 18 to 64 % a pulse, the running store settles within a
+       few cycles of release; cmp_offset's search runs after about ten.
+     - make offset-walk (runs/offset_walk.rst): the 30 tt samples searched again after 150 ns
+     - STATUS_R22

@@ -10,11 +10,11 @@ xbp vbp vbp vdda vdda sg13_lv_pmos w=160u l=0.3u ng=32
 xsf hp hn op on vbp vdda 0 jw_sf
 
 * PREAMPLIFIER GATES
-xpp an op tail 0 sg13_lv_nmos w=48u l=0.3u ng=12
-xpn ap on tail 0 sg13_lv_nmos w=48u l=0.3u ng=12
-itail tail 0 320u
-rap vdda ap 2.4k
-ran vdda an 2.4k
+xpp an op tail 0 sg13_lv_nmos w=24u l=0.13u ng=6
+xpn ap on tail 0 sg13_lv_nmos w=24u l=0.13u ng=6
+itail tail 0 640u
+rap vdda ap 1.2k
+ran vdda an 1.2k
 
 .control
 save all @n.xsf.xsp.nsg13_lv_pmos[vds] @n.xsf.xsp.nsg13_lv_pmos[vdss] @n.xsf.xfp.nsg13_lv_pmos[vgs]

@@ -21,7 +21,8 @@ up and times the ring's release on clk500.
    dout0      dout1      dout2      dout3       dclk (500 MHz word clock)
 
    clk2g  --> jw_clkgen --> trk, trkb, eq, az, lclk per channel, dclk
-              (jw_clkgate, jw_tspc ring and synchroniser, jw_ringctl, jw_pulse, jw_and, jw_azeq, jw_dclk)
+              (jw_clkgate, jw_tspc ring and synchroniser, jw_ringctl, jw_pulse, jw_and, jw_phase,
+               jw_azeq, jw_dclk)
    ibias  --> jw_bias   --> vbn, vbp, vrl
    clk500, rst_n, en --> jw_seq --> bias_en, rc_run, cm_trk, ring_go (to jw_clkgen), ready
 ```
@@ -154,9 +155,14 @@ The tests (pytest on the checkers that the benches use):
 on every configuration in `signoff/`, prints each configuration's CPU table, runs the tests and prints
 `signoff/pending`, its wall time and its CPU time.
 
-Records outside CI: `make macro-mc` runs the macro and the wake with 8 fixed-seed mismatch samples at
-tt and ss_cold and writes `runs/macro_mismatch.rst`; `signoff sim benches/blocks/crossed.toml BENCH
---corner CROSSING` runs a block's bench at a crossed corner (`runs/crossed_corners.rst`).
+Records outside CI:
+
+| Command | Record |
+|---|---|
+| `make macro-mc` | the macro and the wake with 8 fixed-seed mismatch samples at tt and ss_cold (`runs/macro_mismatch.rst`) |
+| `make offset-walk` | cmp_offset's 30 tt samples searched again after 150 ns of running (`runs/offset_walk.rst`) |
+| `make standin-check` | the stand-in clock against the whole clock generator at tt, ss_cold and ff_hot (`runs/standin_clock.rst`) |
+| `signoff sim benches/blocks/crossed.toml BENCH --corner CROSSING` | a block's bench at a crossed corner (`runs/crossed_corners.rst`) |
 
 ## Tools
 
@@ -176,6 +182,6 @@ tt and ss_cold and writes `runs/macro_mismatch.rst`; `signoff sim benches/blocks
 | `benches/` | the sign-off decks, their checkers (`*_check.py`, `rawfile.py`), the d_cosim wrapper, the stand-in clock of the single-channel benches (`standin_clock.sp`), the benches' clock source (`bench_clock.sp`), the whole-macro benches' solver settings (`macro_solver.sp`), the CPU table (`cpu_table.py`), block benches and the crossed-corner configuration in `benches/blocks/`, the mismatch record in `benches/mc/` |
 | `rtl/` | the sequencer |
 | `signoff/` | the configuration (`jewsa.toml`), the crossed-corner rows (`jewsa_cross.toml`), the locked limits and `pending` |
-| `runs/` | records made outside CI: the offset law's attempts, the crossed corners, the mismatch runs of the macro and wake |
+| `runs/` | records made outside CI: the offset law's attempts, the crossed corners, the mismatch runs of the macro and wake, the offset walk, the stand-in clock's comparison, the CI cost and the solver settings' history |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` |
 | `doc/` | design review, design failures |
