@@ -19,156 +19,156 @@ as none was not printed, and the result column gives the checker's reason.
      - Walk (mV)
      - Result
    * - 1
-     - 1.3188
-     - 1.3474
-     - 0.0286
+     - 1.8547
+     - 1.8785
+     - 0.0238
      - both searches ended in their bracket
    * - 2
-     - -0.4338
-     - -0.4836
-     - -0.0498
+     - -2.0711
+     - -2.0688
+     - 0.0023
      - both searches ended in their bracket
    * - 3
-     - 1.1865
-     - 1.1987
-     - 0.0122
+     - -1.7180
+     - -1.6891
+     - 0.0289
      - both searches ended in their bracket
    * - 4
-     - 0.5251
-     - 0.6786
-     - 0.1535
+     - 1.6683
+     - 1.6537
+     - -0.0146
      - both searches ended in their bracket
    * - 5
-     - 1.3169
-     - 1.3384
-     - 0.0215
+     - -2.5196
+     - -2.4920
+     - 0.0276
      - both searches ended in their bracket
    * - 6
-     - -0.1186
-     - -0.1094
-     - 0.0092
+     - -0.5078
+     - -0.5586
+     - -0.0508
      - both searches ended in their bracket
    * - 7
-     - -1.3211
-     - -1.2753
-     - 0.0458
+     - 0.0794
+     - 0.0820
+     - 0.0026
      - both searches ended in their bracket
    * - 8
-     - -1.5559
-     - -1.5559
-     - 0.0000
+     - -2.2735
+     - -2.3254
+     - -0.0519
      - both searches ended in their bracket
    * - 9
-     - -0.9380
-     - -0.8908
-     - 0.0472
+     - -0.8317
+     - -0.8086
+     - 0.0231
      - both searches ended in their bracket
    * - 10
-     - -1.7866
-     - -1.7753
-     - 0.0113
+     - 2.0526
+     - 2.0505
+     - -0.0021
      - both searches ended in their bracket
    * - 11
-     - 2.0424
-     - 2.0298
-     - -0.0126
+     - 0.1721
+     - 0.1454
+     - -0.0267
      - both searches ended in their bracket
    * - 12
-     - 0.5609
-     - 0.5211
-     - -0.0398
+     - 0.5665
+     - 0.5478
+     - -0.0187
      - both searches ended in their bracket
    * - 13
-     - -1.8857
-     - -1.9152
-     - -0.0295
+     - -1.4363
+     - -1.4682
+     - -0.0319
      - both searches ended in their bracket
    * - 14
-     - 2.3989
-     - 2.4365
-     - 0.0376
+     - -0.8266
+     - -0.8127
+     - 0.0139
      - both searches ended in their bracket
    * - 15
-     - -1.2313
-     - -1.2866
-     - -0.0553
+     - -2.4574
+     - -2.4673
+     - -0.0099
      - both searches ended in their bracket
    * - 16
-     - -2.1626
-     - -2.1241
-     - 0.0385
+     - -1.4053
+     - -1.4837
+     - -0.0784
      - both searches ended in their bracket
    * - 17
-     - -0.3776
-     - -0.3367
-     - 0.0409
+     - -0.3328
+     - -0.3589
+     - -0.0261
      - both searches ended in their bracket
    * - 18
-     - 0.0249
-     - 0.0839
-     - 0.0590
+     - -2.3045
+     - -2.2532
+     - 0.0513
      - both searches ended in their bracket
    * - 19
-     - -0.6470
-     - -0.5697
-     - 0.0773
+     - -1.2848
+     - -1.2243
+     - 0.0605
      - both searches ended in their bracket
    * - 20
-     - -1.7058
-     - -1.7047
-     - 0.0011
+     - -1.6839
+     - -1.7026
+     - -0.0187
      - both searches ended in their bracket
    * - 21
-     - -0.8209
-     - -0.8078
-     - 0.0131
+     - 1.4576
+     - 1.4663
+     - 0.0087
      - both searches ended in their bracket
    * - 22
-     - -2.0070
-     - -2.0106
-     - -0.0036
+     - 0.1522
+     - 0.0979
+     - -0.0543
      - both searches ended in their bracket
    * - 23
-     - 0.5487
-     - 0.5234
-     - -0.0253
+     - -0.9928
+     - -1.0285
+     - -0.0357
      - both searches ended in their bracket
    * - 24
-     - 1.5927
-     - 1.6150
-     - 0.0223
+     - -1.8495
+     - -1.8335
+     - 0.0160
      - both searches ended in their bracket
    * - 25
-     - 0.2268
-     - 0.2456
-     - 0.0188
+     - 0.0008
+     - -0.0290
+     - -0.0298
      - both searches ended in their bracket
    * - 26
-     - -0.9711
-     - -1.0195
-     - -0.0484
+     - -2.5610
+     - -2.5599
+     - 0.0011
      - both searches ended in their bracket
    * - 27
-     - -1.7164
-     - -1.7860
-     - -0.0696
+     - -0.0179
+     - -0.0056
+     - 0.0123
      - both searches ended in their bracket
    * - 28
-     - -0.3239
-     - -0.2815
-     - 0.0424
+     - 0.3697
+     - 0.3535
+     - -0.0162
      - both searches ended in their bracket
    * - 29
-     - 2.8619
-     - 2.9043
-     - 0.0424
+     - -1.9469
+     - -1.8906
+     - 0.0563
      - both searches ended in their bracket
    * - 30
-     - -1.4351
-     - -1.4994
-     - -0.0643
+     - -0.5890
+     - -0.6180
+     - -0.0290
      - both searches ended in their bracket
 
-Over the 30 samples with both offsets, the walk has a mean of 0.0108 mV and a sigma of 0.0473 mV,
-and its worst is 0.1535 mV (sample 4). The offset's sigma is 1.4061 mV in the first search and
-1.4200 mV in the second (sigma with n - 1).
+Over the 30 samples with both offsets, the walk has a mean of -0.0055 mV and a sigma of 0.0337 mV,
+and its worst is -0.0784 mV (sample 16). The offset's sigma is 1.3585 mV in the first search and
+1.3540 mV in the second (sigma with n - 1).
