@@ -15,7 +15,7 @@ xpd4 gckd gd3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnd4 gckd gd3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * AUTO-ZERO
-* az = (gckd and ckd and l) or not run: from gckd's rise in the clock's high half of the slot after
+* az = (gckd and ckd and l) or not run, through azi and azb: from gckd's rise in the clock's high half of the slot after
 * the equalise slot until ckd falls, three gates before the track pulse rises, and held high while
 * the ring is halted. The switches conduct only while azb is within about 0.25 V of vss at
 * ss_cold, so the pulse must be wide and its edges sharp: ended by gck itself it was 100 to 180 ps
@@ -27,14 +27,18 @@ xp4c n4 gckd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn4c n4 gckd n4s vss sg13_lv_nmos w=6u l=0.13u ng=2
 xn4a n4s ckd n4t vss sg13_lv_nmos w=6u l=0.13u ng=2
 xn4b n4t l vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-* az drives the switches' dummies (6u of gate) and azb's inverter
-xp5a az n4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xp5b az run vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn5a az n4 n5s vss sg13_lv_nmos w=6u l=0.13u ng=2
+* azi drives azb's inverter
+xp5a azi n4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xp5b azi run vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn5a azi n4 n5s vss sg13_lv_nmos w=6u l=0.13u ng=2
 xn5b n5s run vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 * azb drives the 12u of storage switch gates, about 20 fF with wire
-xp6 azb az vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xn6 azb az vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xp6 azb azi vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xn6 azb azi vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+* az drives the switches' dummies (6u of gate) from azb, so that each dummy takes its charge
+* back as its switch opens; driven from azi, the dummies had already closed
+xp7a az azb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn7a az azb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * EQUALISE
 * eq = q or (gck and (l or lprev)) or not run, with q the static output of the equalise slot's

@@ -1,4 +1,4 @@
-* Comparator storage memory: one channel woken from a long sleep, then inputs that alternate around a small test value (whole clock generator)
+* Comparator storage memory: one channel woken from a long sleep, inputs that alternate around a small test value, then one sign held (whole clock generator)
 * Written by benches/blocks/full_copy.py from benches/cmp_memory.sp: the bench with jw_clkgen in
 * place of the stand-in clock, for runs/standin_clock.rst. Do not edit; run make standin-check.
 .include $ROOT/benches/bench_clock.sp
@@ -16,6 +16,11 @@
 .param ten = 2n
 .param swing = 18m
 .param probe = 0.5m
+* Each pulse closes a share alpha of the stored error, 0.155 at ss_cold and 0.31 at tt (this
+* bench, schematic), and memory_check judges the alternating and the held cycles 3/alpha cycles
+* into their walks. The hold starts with channel cycle 24 after ready and the run ends with the
+* decision of cycle 45, which is enough for alpha down to 0.143.
+.param thold = 84n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -26,17 +31,23 @@ vddc vddc 0 {vdd}
 * the channel decides and is settled long before it tracks again. The input follows a four-cycle
 * pattern: +swing, probe, -swing, probe. Each probe cycle is preceded by decisions of opposite
 * sign in turn, so the latch inputs at the probe show what the storage keeps of the last
-* decision. Every digital delay is given, because XSPICE's defaults are 1 ns.
+* decision. From the first rise after thold the input stays at +swing, so the later cycles show
+* what the storage keeps of an input of one sign. Every digital delay is given, because XSPICE's
+* defaults are 1 ns.
 vone one 0 {vdd}
 aclock [lclk0 one] [tick high] stimulus_adc
 abit0 high tick low low bit0 bit0b stimulus_tff
 abit1 high bit0b low low bit1 bit1b stimulus_tff
+vholdreq holdreq 0 pwl(0 0 {thold} 0 {thold+20p} {vdd})
+aholdreq [holdreq] [request] stimulus_adc
+ahold request tick low low hold holdb stimulus_dff
 azero [0] [low] stimulus_adc
-adac [bit0 bit1] [vbit0 vbit1] stimulus_dac
+adac [bit0 bit1 hold] [vbit0 vbit1 vhold] stimulus_dac
 .model stimulus_adc adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 1p fall_delay = 1p)
 .model stimulus_tff d_tff(clk_delay = 1p set_delay = 1p reset_delay = 1p rise_delay = 1p fall_delay = 1p)
+.model stimulus_dff d_dff(clk_delay = 1p set_delay = 1p reset_delay = 1p rise_delay = 1p fall_delay = 1p)
 .model stimulus_dac dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 input_load = 1f t_rise = 20p t_fall = 20p)
-bvd vd 0 v = {probe} + {swing} * (1 - v(vbit0)) * (1 - 2 * v(vbit1))
+bvd vd 0 v = {probe} + {swing} * ((1 - v(vbit0)) * (1 - 2 * v(vbit1)) * (1 - v(vhold)) + v(vhold))
 
 * INPUT
 * 50 ohm differential source at the common mode
@@ -95,13 +106,15 @@ clr ready 0 20f
 cl0 dout0 0 20f
 
 .control
-save ready inp inn trk0 lclk0 az0 dout0 xch0.xcmp.xp xch0.xcmp.xn xch0.xcmp.ap xch0.xcmp.an
-tran 10p 80n
+save ready inp inn trk0 lclk0 az0 dout0 xch0.hp xch0.hn xch0.xcmp.xp xch0.xcmp.xn xch0.xcmp.ap xch0.xcmp.an
+tran 10p 129.3n
+let hp = v(xch0.hp)
+let hn = v(xch0.hn)
 let xp = v(xch0.xcmp.xp)
 let xn = v(xch0.xcmp.xn)
 let ap = v(xch0.xcmp.ap)
 let an = v(xch0.xcmp.an)
-write cmp_memory.raw ready inp inn trk0 lclk0 az0 dout0 xp xn ap an
+write cmp_memory.raw ready inp inn trk0 lclk0 az0 dout0 hp hn xp xn ap an
 .endc
 
 .end
