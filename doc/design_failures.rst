@@ -264,3 +264,8 @@ is named.
   drives its phase lines through inverters sized like the ring's outputs (without them lclk0 rose
   44 ps early at tt) and carries the clock generator's wire loads, which it had left out
   (runs/standin_clock.rst).
+- **Dummies closed before their switches opened.** With azb driven by an inverter from the NAND
+  that also drove the dummies, each dummy closed about 30 ps before its switch opened and took no
+  charge back. On 30 mismatch samples at tt the mean offset came to -0.71 mV against the +-0.5 mV
+  row (-0.47 mV on another 30), with -0.07 mV nominal. The dummies are driven from azb now (mean
+  +0.05 and -0.40 mV on the same two seed sets, sigma 1.16 and 1.36 mV).
