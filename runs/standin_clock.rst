@@ -1,7 +1,7 @@
 Stand-in clock against the whole clock generator
 ================================================
 
-Made by ``make standin-check`` on commit ``b9576ab``, 2026-12-21, with nominal devices; every figure is from the schematics with estimated wire loads, since signoff ran schematic netlists only (no layout is drawn).
+Made by ``make standin-check`` on commit ``a0af6e5`` with changes not yet committed, 2026-12-21, with nominal devices; every figure is from the schematics with estimated wire loads, since signoff ran schematic netlists only (no layout is drawn).
 The commands::
 
     signoff sim signoff/jewsa.toml clkgen cmp_offset cmp_memory th_hd3 --corner tt,ss_cold,ff_hot --samples 0 --out build/standin/standin
@@ -25,14 +25,14 @@ tt (vdd 1.2 V)
 =============  ========  ===============  ==========  ======
 edge           stand-in  whole generator  difference  clkgen
 =============  ========  ===============  ==========  ======
-trk0_fall_ps   332.4     333.2            -0.8
-lclk0_rise_ps  44.7      43.3             +1.4
-lclk0_fall_ps  33.2      31.1             +2.1
-eq0_rise_ps    258.6     260.8            -2.2
-az0_rise_ps    363.8     364.2            -0.4
-az0_fall_ps    44.1      43.8             +0.3
-lclk_az_ps     328.1     332.4            -4.3        332.9
-eq_az_ps       605.1     602.9            +2.2        603.3
+trk0_fall_ps   352.5     352.2            +0.3
+lclk0_rise_ps  36.8      32.8             +3.9
+lclk0_fall_ps  27.0      23.1             +4.0
+eq0_rise_ps    256.8     254.4            +2.4
+az0_rise_ps    451.1     447.9            +3.2
+az0_fall_ps    137.2     146.9            -9.7
+lclk_az_ps     423.5     424.4            -0.9        428.8
+eq_az_ps       694.3     693.7            +0.5        697.9
 =============  ========  ===============  ==========  ======
 
 ss_cold (vdd 1.14 V)
@@ -40,14 +40,14 @@ ss_cold (vdd 1.14 V)
 =============  ========  ===============  ==========  ======
 edge           stand-in  whole generator  difference  clkgen
 =============  ========  ===============  ==========  ======
-trk0_fall_ps   438.2     438.8            -0.6
-lclk0_rise_ps  231.0     234.8            -3.8
-lclk0_fall_ps  215.7     215.3            +0.4
-eq0_rise_ps    446.1     168.8            -222.7
-az0_rise_ps    463.4     460.2            +3.2
-az0_fall_ps    116.2     112.2            +4.0
-lclk_az_ps     245.6     243.4            +2.2        246.6
-eq_az_ps       508.8     291.4            +217.5      289.5
+trk0_fall_ps   463.6     463.1            +0.5
+lclk0_rise_ps  219.9     220.4            -0.6
+lclk0_fall_ps  207.1     204.5            +2.6
+eq0_rise_ps    356.0     355.2            +0.8
+az0_rise_ps    98.8      90.9             +7.9
+az0_fall_ps    250.1     269.9            -19.8
+lclk_az_ps     385.3     385.0            +0.3        390.4
+eq_az_ps       742.6     735.7            +6.9        741.4
 =============  ========  ===============  ==========  ======
 
 ff_hot (vdd 1.26 V)
@@ -55,19 +55,15 @@ ff_hot (vdd 1.26 V)
 =============  ========  ===============  ==========  ======
 edge           stand-in  whole generator  difference  clkgen
 =============  ========  ===============  ==========  ======
-trk0_fall_ps   262.1     263.6            -1.5
-lclk0_rise_ps  420.7     418.6            +2.1
-lclk0_fall_ps  409.6     407.3            +2.3
-eq0_rise_ps    202.6     205.6            -3.0
-az0_rise_ps    296.6     298.9            -2.4
-az0_fall_ps    480.6     482.7            -2.1
-lclk_az_ps     385.0     391.5            -6.5        389.9
-eq_az_ps       593.9     593.3            +0.6        593.4
+trk0_fall_ps   279.1     279.3            -0.2
+lclk0_rise_ps  414.7     411.6            +3.1
+lclk0_fall_ps  406.5     402.0            +4.4
+eq0_rise_ps    201.7     200.7            +1.0
+az0_rise_ps    356.9     355.4            +1.5
+az0_fall_ps    51.9      58.6             -6.7
+lclk_az_ps     450.4     453.4            -3.0        456.5
+eq_az_ps       655.2     654.8            +0.5        659.8
 =============  ========  ===============  ==========  ======
-
-Differences of more than 20 ps, more than the solver's step and the bridges' timing explain:
-eq0_rise_ps at ss_cold (-222.7 ps), eq_az_ps at ss_cold (+217.5 ps). Such an edge switches in a different way on the two, not later or
-earlier: compare the waveforms in the run folders.
 
 Figures
 -------
@@ -75,26 +71,26 @@ Figures
 ====================================  =======  ========  ===============  ==========
 figure                                corner   stand-in  whole generator  difference
 ====================================  =======  ========  ===============  ==========
-nominal offset after auto-zero (mV)   tt       -0.0416   -0.0197          -0.0219
-nominal offset after auto-zero (mV)   ss_cold  -0.0502   -0.0386          -0.0116
-nominal offset after auto-zero (mV)   ff_hot   -0.0809   -0.0804          -0.0005
-nominal offset before auto-zero (mV)  tt       -0.0527   -0.0309          -0.0218
-nominal offset before auto-zero (mV)  ss_cold  -0.0471   -0.0383          -0.0088
-nominal offset before auto-zero (mV)  ff_hot   -0.0843   -0.0836          -0.0007
-storage memory, memory_mv (mV)        tt       0.0007    0.0022           -0.0015
-storage memory, memory_mv (mV)        ss_cold  0.0008    0.0038           -0.0030
-storage memory, memory_mv (mV)        ff_hot   0.0041    0.0033           +0.0008
-  of the last decision (mV)           tt       0.0005    0.0005           +0.0000
-  of the last decision (mV)           ss_cold  0.0002    0.0018           -0.0016
-  of the last decision (mV)           ff_hot   0.0041    0.0033           +0.0008
-  of the start level (mV)             tt       0.0007    0.0022           -0.0015
-  of the start level (mV)             ss_cold  0.0008    0.0038           -0.0030
-  of the start level (mV)             ff_hot   0.0002    0.0001           +0.0001
-held-sample HD3 at CM 0.20 V (dBc)    tt       -68.27    -69.65           +1.38
-held-sample HD3 at CM 0.20 V (dBc)    ss_cold  -59.10    -58.86           -0.24
-held-sample HD3 at CM 0.20 V (dBc)    ff_hot   -65.35    -69.55           +4.20
-cmp_memory: ready rises at (ns)       tt       36.66     36.66            +0.00
+nominal offset after auto-zero (mV)   tt       -0.0806   -0.0716          -0.0090
+nominal offset after auto-zero (mV)   ss_cold  0.0461    -0.0204          +0.0665
+nominal offset after auto-zero (mV)   ff_hot   -0.0918   -0.0860          -0.0058
+nominal offset before auto-zero (mV)  tt       -0.0818   -0.0727          -0.0091
+nominal offset before auto-zero (mV)  ss_cold  0.0402    -0.0257          +0.0659
+nominal offset before auto-zero (mV)  ff_hot   -0.0950   -0.0890          -0.0060
+storage memory, memory_mv (mV)        tt       0.0187    0.0188           -0.0001
+storage memory, memory_mv (mV)        ss_cold  0.0730    0.0675           +0.0055
+storage memory, memory_mv (mV)        ff_hot   0.0101    0.0116           -0.0015
+  of the last decision (mV)           tt       0.0010    0.0016           -0.0006
+  of the last decision (mV)           ss_cold  0.0024    0.0027           -0.0003
+  of the last decision (mV)           ff_hot   0.0017    0.0023           -0.0006
+  of the start level (mV)             tt       0.0030    0.0009           +0.0021
+  of the start level (mV)             ss_cold  0.0180    0.0147           +0.0033
+  of the start level (mV)             ff_hot   0.0006    0.0008           -0.0002
+held-sample HD3 at CM 0.20 V (dBc)    tt       -66.00    -63.68           -2.32
+held-sample HD3 at CM 0.20 V (dBc)    ss_cold  -58.76    -52.58           -6.18
+held-sample HD3 at CM 0.20 V (dBc)    ff_hot   -80.62    -73.97           -6.65
+cmp_memory: ready rises at (ns)       tt       36.66     36.67            -0.00
 cmp_memory: ready rises at (ns)       ss_cold  36.66     36.66            -0.00
-cmp_memory: ready rises at (ns)       ff_hot   36.66     36.66            +0.00
+cmp_memory: ready rises at (ns)       ff_hot   36.66     36.66            -0.00
 ====================================  =======  ========  ===============  ==========
 
