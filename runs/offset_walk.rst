@@ -19,156 +19,156 @@ as none was not printed, and the result column gives the checker's reason.
      - Walk (mV)
      - Result
    * - 1
-     - 1.8547
-     - 1.8785
-     - 0.0238
+     - -0.0539
+     - -0.0625
+     - -0.0086
      - both searches ended in their bracket
    * - 2
-     - -2.0711
-     - -2.0688
-     - 0.0023
+     - -0.4296
+     - -0.3914
+     - 0.0382
      - both searches ended in their bracket
    * - 3
-     - -1.7180
-     - -1.6891
-     - 0.0289
+     - 0.4029
+     - 0.3724
+     - -0.0305
      - both searches ended in their bracket
    * - 4
-     - 1.6683
-     - 1.6537
-     - -0.0146
+     - 0.7951
+     - 0.7987
+     - 0.0036
      - both searches ended in their bracket
    * - 5
-     - -2.5196
-     - -2.4920
-     - 0.0276
+     - -0.6054
+     - -0.5820
+     - 0.0234
      - both searches ended in their bracket
    * - 6
-     - -0.5078
-     - -0.5586
-     - -0.0508
+     - 1.0524
+     - 1.0962
+     - 0.0438
      - both searches ended in their bracket
    * - 7
-     - 0.0794
-     - 0.0820
-     - 0.0026
+     - -0.2635
+     - -0.2694
+     - -0.0059
      - both searches ended in their bracket
    * - 8
-     - -2.2735
-     - -2.3254
-     - -0.0519
+     - -1.2301
+     - -1.2790
+     - -0.0489
      - both searches ended in their bracket
    * - 9
-     - -0.8317
-     - -0.8086
-     - 0.0231
+     - -2.5690
+     - -2.5516
+     - 0.0174
      - both searches ended in their bracket
    * - 10
-     - 2.0526
-     - 2.0505
-     - -0.0021
+     - 1.5494
+     - 1.5561
+     - 0.0067
      - both searches ended in their bracket
    * - 11
-     - 0.1721
-     - 0.1454
-     - -0.0267
+     - -0.5111
+     - -0.4559
+     - 0.0552
      - both searches ended in their bracket
    * - 12
-     - 0.5665
-     - 0.5478
-     - -0.0187
+     - 0.9485
+     - 0.9364
+     - -0.0121
      - both searches ended in their bracket
    * - 13
-     - -1.4363
-     - -1.4682
-     - -0.0319
+     - 0.0528
+     - 0.0521
+     - -0.0007
      - both searches ended in their bracket
    * - 14
-     - -0.8266
-     - -0.8127
-     - 0.0139
+     - -0.3021
+     - -0.2953
+     - 0.0068
      - both searches ended in their bracket
    * - 15
-     - -2.4574
-     - -2.4673
-     - -0.0099
+     - 1.3956
+     - 1.3997
+     - 0.0041
      - both searches ended in their bracket
    * - 16
-     - -1.4053
-     - -1.4837
-     - -0.0784
+     - -0.2438
+     - -0.3200
+     - -0.0762
      - both searches ended in their bracket
    * - 17
-     - -0.3328
-     - -0.3589
-     - -0.0261
+     - -1.7837
+     - -1.7687
+     - 0.0150
      - both searches ended in their bracket
    * - 18
-     - -2.3045
-     - -2.2532
-     - 0.0513
+     - 0.6807
+     - 0.7497
+     - 0.0690
      - both searches ended in their bracket
    * - 19
-     - -1.2848
-     - -1.2243
-     - 0.0605
+     - -1.1721
+     - -1.1113
+     - 0.0608
      - both searches ended in their bracket
    * - 20
-     - -1.6839
-     - -1.7026
-     - -0.0187
+     - -1.9521
+     - -1.9321
+     - 0.0200
      - both searches ended in their bracket
    * - 21
-     - 1.4576
-     - 1.4663
-     - 0.0087
+     - 0.0451
+     - 0.0586
+     - 0.0135
      - both searches ended in their bracket
    * - 22
-     - 0.1522
-     - 0.0979
-     - -0.0543
+     - 1.7300
+     - 1.6732
+     - -0.0568
      - both searches ended in their bracket
    * - 23
-     - -0.9928
-     - -1.0285
-     - -0.0357
+     - 2.2549
+     - 2.2588
+     - 0.0039
      - both searches ended in their bracket
    * - 24
-     - -1.8495
-     - -1.8335
-     - 0.0160
+     - 0.4905
+     - 0.4889
+     - -0.0016
      - both searches ended in their bracket
    * - 25
-     - 0.0008
-     - -0.0290
-     - -0.0298
+     - 1.0805
+     - 1.1270
+     - 0.0465
      - both searches ended in their bracket
    * - 26
-     - -2.5610
-     - -2.5599
-     - 0.0011
+     - -0.2052
+     - -0.2056
+     - -0.0004
      - both searches ended in their bracket
    * - 27
-     - -0.0179
-     - -0.0056
-     - 0.0123
+     - 0.1351
+     - 0.1001
+     - -0.0350
      - both searches ended in their bracket
    * - 28
-     - 0.3697
-     - 0.3535
-     - -0.0162
+     - -0.2726
+     - -0.2865
+     - -0.0139
      - both searches ended in their bracket
    * - 29
-     - -1.9469
-     - -1.8906
-     - 0.0563
+     - 1.6621
+     - 1.6410
+     - -0.0211
      - both searches ended in their bracket
    * - 30
-     - -0.5890
-     - -0.6180
-     - -0.0290
+     - -1.2596
+     - -1.2714
+     - -0.0118
      - both searches ended in their bracket
 
-Over the 30 samples with both offsets, the walk has a mean of -0.0055 mV and a sigma of 0.0337 mV,
-and its worst is -0.0784 mV (sample 16). The offset's sigma is 1.3585 mV in the first search and
-1.3540 mV in the second (sigma with n - 1).
+Over the 30 samples with both offsets, the walk has a mean of 0.0035 mV and a sigma of 0.0338 mV,
+and its worst is -0.0762 mV (sample 16). The offset's sigma is 1.1602 mV in the first search and
+1.1565 mV in the second (sigma with n - 1).
