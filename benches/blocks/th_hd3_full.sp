@@ -65,19 +65,21 @@ xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
 
 * CHANNELS 1 TO 3, TRACK-AND-HOLDS AND FOLLOWERS
 * They load the input and the clock generator as in the macro. Their comparators' pin loads
-* stand in for the comparators, which bear on nothing that channel 0 holds.
+* stand in for the comparators, which bear on nothing that channel 0 holds: az and azb as
+* jw_cmp's pins measured at 1 GHz at tt (6.4 to 9.0 fF on az, the dummies; 11 to 17 fF on azb,
+* the storage switches, off to on), lclk as its latch and reset devices.
 xth1 inp inn trk1 trkb1 eq1 hp1 hn1 vdda 0 jw_th
 xsf1 hp1 hn1 op1 on1 vbp vdda 0 jw_sf
 xth2 inp inn trk2 trkb2 eq2 hp2 hn2 vdda 0 jw_th
 xsf2 hp2 hn2 op2 on2 vbp vdda 0 jw_sf
 xth3 inp inn trk3 trkb3 eq3 hp3 hn3 vdda 0 jw_th
 xsf3 hp3 hn3 op3 on3 vbp vdda 0 jw_sf
-caz1 az1 0 5f
-caz2 az2 0 5f
-caz3 az3 0 5f
-cazb1 azb1 0 2f
-cazb2 azb2 0 2f
-cazb3 azb3 0 2f
+caz1 az1 0 8f
+caz2 az2 0 8f
+caz3 az3 0 8f
+cazb1 azb1 0 14f
+cazb2 azb2 0 14f
+cazb3 azb3 0 14f
 clclk1 lclk1 0 48f
 clclk2 lclk2 0 48f
 clclk3 lclk3 0 48f
