@@ -269,3 +269,7 @@ is named.
   charge back. On 30 mismatch samples at tt the mean offset came to -0.71 mV against the +-0.5 mV
   row (-0.47 mV on another 30), with -0.07 mV nominal. The dummies are driven from azb now (mean
   +0.05 and -0.40 mV on the same two seed sets, sigma 1.16 and 1.36 mV).
+- **Stale comparator pin loads in th_hd3.** Channels 1 to 3 of th_hd3 carry no comparator, and the
+  capacitors on their az and azb lines (5 and 2 fF) were those of the earlier storage switches.
+  jw_cmp's pins now take 6.4 to 9.0 fF on az and 11 to 17 fF on azb (AC at 1 GHz, tt). They load
+  only those channels' drivers, and are now 8 and 14 fF.

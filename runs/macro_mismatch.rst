@@ -22,130 +22,130 @@ Macro at 2 GS/s
    * - ss_cold
      - 1
      - 0
-     - 440
-     - 1.418
-     - 466.44
-     - 8.5749466200e+00
+     - 439
+     - 1.212
+     - 496.78
+     - 1.0338954120e+01
      - every figure printed
    * - ss_cold
      - 2
      - 0
-     - 440
-     - 0.995
-     - 465.89
-     - 8.4952697400e+00
+     - 439
+     - 2.466
+     - 496.68
+     - 1.0312909680e+01
      - every figure printed
    * - ss_cold
      - 3
      - 0
-     - 441
-     - 1.340
-     - 467.41
-     - 8.4164455800e+00
+     - 440
+     - 1.902
+     - 496.94
+     - 1.0468070520e+01
      - every figure printed
    * - ss_cold
      - 4
      - 0
-     - 439
-     - 2.453
-     - 468.01
-     - 8.4445807800e+00
+     - 440
+     - 2.592
+     - 498.06
+     - 1.0235565240e+01
      - every figure printed
    * - ss_cold
      - 5
      - 0
      - 440
-     - 2.346
-     - 466.55
-     - 8.5926223200e+00
+     - 3.083
+     - 495.26
+     - 1.0159681140e+01
      - every figure printed
    * - ss_cold
      - 6
      - 0
-     - 440
-     - 0.527
-     - 466.70
-     - 8.7730478400e+00
+     - 439
+     - 0.341
+     - 496.25
+     - 1.0172173260e+01
      - every figure printed
    * - ss_cold
      - 7
      - 0
-     - 440
-     - 2.395
-     - 460.49
-     - 8.6196369000e+00
+     - 438
+     - 3.183
+     - 486.20
+     - 1.0245817260e+01
      - every figure printed
    * - ss_cold
      - 8
      - 0
      - 440
-     - 3.017
-     - 465.85
-     - 8.6383716600e+00
+     - 1.027
+     - 495.51
+     - 1.0461575940e+01
      - every figure printed
    * - tt
      - 1
      - 0
-     - 441
-     - 1.496
-     - 351.72
-     - 1.0063627200e+01
+     - 440
+     - 1.440
+     - 378.50
+     - 1.2180513600e+01
      - every figure printed
    * - tt
      - 2
      - 0
-     - 441
-     - 0.778
-     - 351.79
-     - 9.9766416000e+00
+     - 439
+     - 2.547
+     - 378.23
+     - 1.2164421600e+01
      - every figure printed
    * - tt
      - 3
      - 0
-     - 441
-     - 1.239
-     - 352.23
-     - 9.9062400000e+00
+     - 440
+     - 2.403
+     - 377.98
+     - 1.2327891600e+01
      - every figure printed
    * - tt
      - 4
      - 0
-     - 441
-     - 1.541
-     - 352.22
-     - 9.9365340000e+00
+     - 439
+     - 2.953
+     - 378.58
+     - 1.2085004400e+01
      - every figure printed
    * - tt
      - 5
      - 0
-     - 441
-     - 0.993
-     - 351.10
-     - 1.0058956800e+01
+     - 439
+     - 3.291
+     - 376.27
+     - 1.2007069200e+01
      - every figure printed
    * - tt
      - 6
      - 0
-     - 441
-     - 0.613
-     - 352.57
-     - 1.0251006000e+01
+     - 440
+     - 0.612
+     - 379.06
+     - 1.2031640400e+01
      - every figure printed
    * - tt
      - 7
      - 0
-     - 440
-     - 2.136
-     - 348.07
-     - 1.0095879600e+01
+     - 439
+     - 2.787
+     - 372.07
+     - 1.2107058000e+01
      - every figure printed
    * - tt
      - 8
      - 0
-     - 441
-     - 2.245
-     - 352.20
-     - 1.0112757600e+01
+     - 440
+     - 1.152
+     - 378.13
+     - 1.2305782800e+01
      - every figure printed
 
 Wake
@@ -162,97 +162,97 @@ Wake
      - Result
    * - ss_cold
      - 1
-     - 35.206
-     - 38.206
-     - 38.206
+     - 35.239
+     - 38.239
+     - 38.239
      - every figure printed
    * - ss_cold
      - 2
-     - 35.221
-     - 38.221
-     - 38.221
+     - 35.257
+     - 38.257
+     - 38.257
      - every figure printed
    * - ss_cold
      - 3
-     - 35.204
-     - 38.203
-     - 38.203
+     - 35.242
+     - 38.242
+     - 38.242
      - every figure printed
    * - ss_cold
      - 4
-     - 35.213
-     - 38.212
-     - 38.212
+     - 35.246
+     - 38.247
+     - 38.247
      - every figure printed
    * - ss_cold
      - 5
-     - 35.203
-     - 38.203
-     - 38.203
+     - 35.239
+     - 38.239
+     - 38.239
      - every figure printed
    * - ss_cold
      - 6
-     - 35.204
-     - 38.203
-     - 38.203
+     - 35.256
+     - 38.257
+     - 38.257
      - every figure printed
    * - ss_cold
      - 7
-     - 35.214
-     - 38.214
-     - 38.214
+     - 35.255
+     - 38.256
+     - 38.256
      - every figure printed
    * - ss_cold
      - 8
-     - 35.213
-     - 38.213
-     - 38.213
+     - 35.258
+     - 38.259
+     - 38.259
      - every figure printed
    * - tt
      - 1
-     - 35.019
-     - 38.018
-     - 38.018
+     - 35.059
+     - 38.058
+     - 38.058
      - every figure printed
    * - tt
      - 2
-     - 35.027
-     - 38.027
-     - 38.027
+     - 35.069
+     - 38.068
+     - 38.068
      - every figure printed
    * - tt
      - 3
-     - 35.018
-     - 38.017
-     - 38.017
+     - 35.060
+     - 38.059
+     - 38.059
      - every figure printed
    * - tt
      - 4
-     - 35.025
-     - 38.024
-     - 38.024
+     - 35.064
+     - 38.063
+     - 38.063
      - every figure printed
    * - tt
      - 5
-     - 35.019
-     - 38.019
-     - 38.019
+     - 35.059
+     - 38.057
+     - 38.057
      - every figure printed
    * - tt
      - 6
-     - 35.018
-     - 38.017
-     - 38.017
+     - 35.067
+     - 38.066
+     - 38.066
      - every figure printed
    * - tt
      - 7
-     - 35.024
-     - 38.024
-     - 38.024
+     - 35.069
+     - 38.067
+     - 38.067
      - every figure printed
    * - tt
      - 8
-     - 35.025
-     - 38.025
-     - 38.025
+     - 35.072
+     - 38.071
+     - 38.071
      - every figure printed
