@@ -272,4 +272,8 @@ is named.
 - **Stale comparator pin loads in th_hd3.** Channels 1 to 3 of th_hd3 carry no comparator, and the
   capacitors on their az and azb lines (5 and 2 fF) were those of the earlier storage switches.
   jw_cmp's pins now take 6.4 to 9.0 fF on az and 11 to 17 fF on azb (AC at 1 GHz, tt). They load
-  only those channels' drivers, and are now 8 and 14 fF.
+  only those channels' drivers, and are now 8 and 14 fF. Channel 0's HD3 still moved with them,
+  from -66.0 / -58.8 / -80.6 to -71.2 / -59.8 / -70.3 dBc at tt / ss_cold / ff_hot (CI runs of
+  6bef273 and 706b375). Below -58 dBc the third harmonic of the held samples is under 0.25 mV,
+  which a tenth of a picosecond of sampling instant moves by as much (runs/solver_accuracy.rst), so
+  these figures say only that HD3 lies well below the limit.

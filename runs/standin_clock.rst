@@ -1,7 +1,7 @@
 Stand-in clock against the whole clock generator
 ================================================
 
-Made by ``make standin-check`` on commit ``a0af6e5`` with changes not yet committed, 2026-12-21, with nominal devices; every figure is from the schematics with estimated wire loads, since signoff ran schematic netlists only (no layout is drawn).
+Made by ``make standin-check`` on commit ``706b375`` with changes not yet committed, 2026-12-21, with nominal devices; every figure is from the schematics with estimated wire loads, since signoff ran schematic netlists only (no layout is drawn).
 The commands::
 
     signoff sim signoff/jewsa.toml clkgen cmp_offset cmp_memory th_hd3 --corner tt,ss_cold,ff_hot --samples 0 --out build/standin/standin
@@ -86,9 +86,9 @@ storage memory, memory_mv (mV)        ff_hot   0.0101    0.0116           -0.001
   of the start level (mV)             tt       0.0030    0.0009           +0.0021
   of the start level (mV)             ss_cold  0.0180    0.0147           +0.0033
   of the start level (mV)             ff_hot   0.0006    0.0008           -0.0002
-held-sample HD3 at CM 0.20 V (dBc)    tt       -66.00    -63.68           -2.32
-held-sample HD3 at CM 0.20 V (dBc)    ss_cold  -58.76    -52.58           -6.18
-held-sample HD3 at CM 0.20 V (dBc)    ff_hot   -80.62    -73.97           -6.65
+held-sample HD3 at CM 0.20 V (dBc)    tt       -71.23    -62.45           -8.78
+held-sample HD3 at CM 0.20 V (dBc)    ss_cold  -59.76    -52.69           -7.07
+held-sample HD3 at CM 0.20 V (dBc)    ff_hot   -70.34    -72.59           +2.25
 cmp_memory: ready rises at (ns)       tt       36.66     36.67            -0.00
 cmp_memory: ready rises at (ns)       ss_cold  36.66     36.66            -0.00
 cmp_memory: ready rises at (ns)       ff_hot   36.66     36.66            -0.00

@@ -16,7 +16,7 @@
 .param ten = 2n
 .param swing = 18m
 .param probe = 0.5m
-* Each pulse closes a share alpha of the stored error, 0.155 at ss_cold and 0.31 at tt (this
+* Each pulse closes a share alpha of the stored error, 0.175 at ss_cold and 0.295 at tt (this
 * bench, schematic), and memory_check judges the alternating and the held cycles 3/alpha cycles
 * into their walks. The hold starts with channel cycle 24 after ready and the run ends with the
 * decision of cycle 45, which is enough for alpha down to 0.143.
