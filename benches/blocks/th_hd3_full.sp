@@ -64,10 +64,9 @@ xclk clk2g rc_run cm_trk ring_go trk0 trk1 trk2 trk3 trkb0 trkb1 trkb2 trkb3 eq0
 xch0 inp inn trk0 trkb0 eq0 az0 azb0 lclk0 vbn vbp vrl dout0 vdda 0 jw_channel
 
 * CHANNELS 1 TO 3, TRACK-AND-HOLDS AND FOLLOWERS
-* They load the input and the clock generator as in the macro. Their comparators' pin loads
-* stand in for the comparators, which bear on nothing that channel 0 holds: az and azb as
-* jw_cmp's pins measured at 1 GHz at tt (6.4 to 9.0 fF on az, the dummies; 11 to 17 fF on azb,
-* the storage switches, off to on), lclk as its latch and reset devices.
+* They load the input and the clock generator as in the macro, and pin loads stand in for their
+* comparators. az and azb take jw_cmp's pin capacitance at 1 GHz, tt (6.4 to 9.0 fF on az and
+* 11 to 17 fF on azb, switches off to on).
 xth1 inp inn trk1 trkb1 eq1 hp1 hn1 vdda 0 jw_th
 xsf1 hp1 hn1 op1 on1 vbp vdda 0 jw_sf
 xth2 inp inn trk2 trkb2 eq2 hp2 hn2 vdda 0 jw_th
@@ -90,7 +89,8 @@ cld dclk 0 20f
 
 .control
 save clk2g rc_run xch0.op xch0.on inp inn trk0 trkb0 eq0 xch0.hp xch0.hn vdda xch0.xth.gatep xch0.xth.gaten xch0.xth.topp xch0.xth.topn xch0.xth.botp xch0.xth.botn xch0.xth.midp xch0.xth.midn xch0.xth.conp xch0.xth.conn xch0.xth.pdp xch0.xth.pdn
-tran 10p 46n
+* ends 0.2 ns after the sampling edge that follows the record (44.98 ns at ss_cold, the latest)
+tran 10p 45.2n
 let op0 = v(xch0.op)
 let on0 = v(xch0.on)
 write th_hd3.raw clk2g rc_run op0 on0 inp inn trk0 trkb0 eq0 xch0.hp xch0.hn vdda xch0.xth.gatep xch0.xth.gaten xch0.xth.topp xch0.xth.topn xch0.xth.botp xch0.xth.botn xch0.xth.midp xch0.xth.midn xch0.xth.conp xch0.xth.conn xch0.xth.pdp xch0.xth.pdn

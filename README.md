@@ -125,32 +125,15 @@ alone on the machine:
 | `times` of all `.ci/run` ran | | 133 |
 
 The budget is 100 CPU-minutes (design review, R18), and it is not met. It stands in `signoff/pending`
-as `ci_budget`. One run's minutes move with the machine by a fifth to a third. The same decks but
-th_hd3's pin loads took 171 CPU-minutes an hour earlier (`6bef273`), and the last cut's took 152 in our
-run of `ac72274`. To compare the two cuts without that drift, we ran each bench of both once at tt, at
-the same time on the same machine (2026-12-21, cmp_offset on its first four mismatch samples). At CI's
-run counts this cut takes 11 % longer:
-
-| Bench | `ac72274` | `6bef273` | Change |
-|---|---|---|---|
-| th_hd3 (tt and its two CM points) | 9.5 | 11.6 | +23 % |
-| cmp_memory | 1.3 | 2.3 | +80 % |
-| cmp_offset (4 samples) | 2.0 | 2.2 | +10 % |
-| sleep | 4.7 | 5.2 | +10 % |
-| wake | 4.2 | 4.5 | +7 % |
-| macro | 12.0 | 12.3 | +3 % |
-| macro_3g | 8.6 | 8.8 | +3 % |
-| clkgen | 2.4 | 2.4 | 0 |
-| th_ac | 1.2 | 0.9 | -26 % |
-
-th_hd3 gives almost half of the growth. Its deck holds 9 % more devices than before (the stand-in's
-delay chain and drivers of R21 and the phase latches), and the cause of the rest was not traced.
-cmp_offset and cmp_memory, with its held phase, give most of the remainder. The larger share per pulse
-did not pay it back, because cmp_memory must still run each phase for 3/alpha cycles at ss_cold's share
-of 0.18. A trtol of 7 and a 20 ps step in cmp_offset and cmp_memory were tried and not taken, since
-they moved a sample's offset by up to 0.11 and 0.10 mV against a run at reltol=1e-4, where the present
-setting moves it by at most 0.034 mV (eight samples at tt and ss_cold). The earlier runs, the cuts made
-so far and what limits the time are in `runs/ci_cost.rst`.
+as `ci_budget`. One run's minutes move with the machine by a fifth to a third: nearly the same decks took 171
+CPU-minutes an hour earlier, and the last cut's took 152 in our run of `ac72274`. Run side by side at
+tt on the same machine, this cut's benches take 11 % longer than the last cut's at CI's run counts,
+mostly in th_hd3 (+23 %), cmp_memory (+80 %, its held phase) and cmp_offset (+10 %). A trtol of 7 and a
+20 ps step in cmp_offset and cmp_memory were tried and not taken, because they moved the offset by
+three times its present solver error. The comparison, the earlier runs, the cuts made so far and what
+limits the time are in `runs/ci_cost.rst`. After this run th_hd3's record was cut to end at 45.2 ns
+in place of 46 ns, which gave every th_hd3 figure above to the last digit and pays back the solver
+iterations that its new pin loads had added.
 
 ## Commands
 
