@@ -80,7 +80,7 @@ record is named.
      - A budget of 150 CPU-minutes, one-channel cmp_offset runs of at most 100 ns; the review of
        the first cut set 100 CPU-minutes (R18).
      - .ci/run prints its wall time and CPU time
-     - not met: 171 CPU-minutes and 1696 s (CI 706b375) against 100; pending as ci_budget
+     - not met: 133 CPU-minutes and 1339 s (CI 706b375) against 100; pending as ci_budget
    * - R1
      - The radio lowers en and stops both clocks a nanosecond later. A synchroniser that needs clk500
        edges to see en fall would leave bias_en, rc_run and ready high through the sleep, and ready
@@ -229,7 +229,7 @@ drawn yet), unless a record is named.
        generator (R19); bench clocks without solver breakpoints, trtol 7 and a 20 ps step in the
        whole-macro benches, each setting measured against reltol=1e-4.
      - .ci/run prints its CPU time; README per-bench table
-     - not met: 171 CPU-minutes (CI 706b375); 172 and 149 for the second cut, was 220 and 303
+     - not met: 133 CPU-minutes (CI 706b375); 172 and 149 for the second cut, was 220 and 303
        before three recorded cuts (runs/ci_cost.rst); pending as ci_budget
    * - R19
      - The release counter, seven 24-device flip-flops on the 2 GHz clock, was a fifth of the
