@@ -227,7 +227,7 @@ margin, and the 20 ps step took cmp_memory's alpha at ss_cold to 0.158, close to
 held phase is long enough for. The trtol 7 runs shared the machine with other runs, so their time
 was not compared.
 
-After that run, th_hd3's new pin loads for channels 1 to 3 were found to raise its solver
+After the CI run of ``706b375``, th_hd3's new pin loads for channels 1 to 3 were found to raise its
 iterations by 0.9 % at tt and 1.8 % at ss_cold (ngspice's rusage, the same deck with the old and the
 new loads). th_hd3 now ends at 45.2 ns in place of 46 ns, 0.2 ns after the sampling edge that follows
 its record. Every figure of th_hd3 at its nine points and of the two crossing rows came out the same
