@@ -34,9 +34,10 @@ names a record, a figure comes from `.ci/run` on a clean clone of commit `706b37
 (2026-12-21, "CI 706b375" below): its `signoff run` of `signoff/jewsa.toml` and
 `signoff/jewsa_cross.toml` ended SIGNOFF OPEN with only the rows not built yet and the crossed stress
 row open, pytest passed 137 tests, and it took 1339 s and 133 CPU-minutes. The sequencer runs as
-d_cosim in Icarus in every macro bench, so it draws no supply current. cmp_offset, cmp_memory and
-th_hd3 take their channel's clocks from the product's clock gate and channel drivers, with the ring in
-XSPICE and delays from a chain of inverters (`benches/standin_clock.sp`).
+d_cosim in Icarus in every macro bench, so it draws no supply current. The benches force 50 uA into
+ibias while en is high and none in power-down, and load each output with 20 fF. cmp_offset,
+cmp_memory and th_hd3 take their channel's clocks from the product's clock gate and channel drivers,
+with the ring in XSPICE and delays from a chain of inverters (`benches/standin_clock.sp`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -65,7 +66,7 @@ XSPICE and delays from a chain of inverters (`benches/standin_clock.sp`).
 | Active power at 2 GS/s (macro) | <= 14 mW at tt | 12.14 | 10.30 | 14.28 | CI 706b375 | met at tt; ss_cold and ff_hot reported |
 | Stretch: decisions missed at 3 GS/s (macro_3g) | 0 | 0 | | | CI 706b375 | met |
 | Enable to first valid decision, worst of two wakes (wake) | <= 50 ns | 38.1 | 38.2 | 37.9 | CI 706b375 | met, open until the sequencer runs on transistors |
-| Power-down current, clocks stopped (sleep) | <= 10 uA | 0.20 | 0.03 | 7.75 | CI 706b375 | met, open until the sequencer runs on transistors |
+| Power-down current, clocks stopped, 1 us into the sleep (sleep) | <= 10 uA | 0.20 | 0.03 | 7.75 | CI 706b375 | met, open until the sequencer runs on transistors |
 | ready low through a sleep whose clocks stop 1.1 ns after en (sleep, project row) | <= 0.1 V | 0 | 0 | 0 | CI 706b375 | met |
 | ready rose in the wake between the sleeps (sleep, project row) | >= 1.0 V | 1.20 | 1.14 | 1.26 | CI 706b375 | met |
 | Worst device voltage in jw_th at ss_hv_cold / fs_hv_hot (jewsa_cross, project row) | <= 1.32 V | | | | CI 706b375 | 1.334 / 1.326, open |
@@ -91,13 +92,14 @@ pin loads (design failures), so they only show that HD3 lies far below the limit
 
 The active power at tt rose from 10.05 to 12.14 mW, 1.5 mW of it from the preamplifier tails (320 to
 640 uA a channel). At ff_hot, which no row judges, it is 14.28 mW. The power-down current at ff_hot
-rose from 4.57 to 7.75 uA, and which devices leak more was not traced. The planted fault
-(`tests/faults/azeq_equalise_own_phase.patch`, whose equalise gate takes the channel's own phase where
-it should take the decision slot's) is caught by memory_mv: 0.31 mV at ss_cold. Every block's short
-bench also ran at eight crossed corners on the cells of `8b61f4e`, before the dummies were driven from
-azb (`runs/crossed_corners.rst`): only the track-and-hold's stress rule failed, at the three crossings
-with the 1.26 V supply. With 8 fixed-seed mismatch samples at tt and 8 at ss_cold the macro missed no
-decision, with 438 to 440 judged, and the wake took 38.06 to 38.26 ns (`make macro-mc`,
+rose from 4.57 to 7.75 uA, and which devices leak more was not traced. The hold nodes float in
+power-down and drift by leakage, so over a longer sleep the current rises above this figure. The
+planted fault (`tests/faults/azeq_equalise_own_phase.patch`, whose equalise gate takes the channel's
+own phase where it should take the decision slot's) is caught by memory_mv: 0.31 mV at ss_cold. Every
+block's short bench also ran at eight crossed corners on the cells of `8b61f4e`, before the dummies
+were driven from azb (`runs/crossed_corners.rst`): only the track-and-hold's stress rule failed, at the
+three crossings with the 1.26 V supply. With 8 fixed-seed mismatch samples at tt and 8 at ss_cold the
+macro missed no decision, with 438 to 440 judged, and the wake took 38.06 to 38.26 ns (`make macro-mc`,
 `runs/macro_mismatch.rst`, cells of `3b0aac4`, which are those of `706b375`). How HD3 and the skew
 moved with the bench and the solver is in `runs/solver_accuracy.rst`. Everything that is not met or not
 built yet stands in `signoff/pending`, which CI prints.
